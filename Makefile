@@ -1,0 +1,31 @@
+# jelly-strobe build
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+BUILD := build
+
+LEAVES := $(basename $(notdir $(wildcard xschem/js_*.sch)))
+NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(LEAVES)))
+
+.PHONY: all netlists test clean
+
+all: netlists counter
+
+netlists: $(NETLISTS)
+
+# Netlist each leaf as a subcircuit
+# xschem exits 1 with no netlist when HOME has no .xschem, so make it first.
+$(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $<
+	@test -s $@ || { echo "no netlist for $<"; exit 1; }
+
+# Run the measurement tests
+test:
+	tclsh tests/run.tcl
+
+clean:
+	rm -rf $(BUILD)
+
+include mk/counter.mk

@@ -1,0 +1,53 @@
+reconstruct: 250 MHz rail sine through the whole sampler
+
+.include $ROOT/spice/js_core.spice
+.include $ROOT/spice/jelly_strobe.spice
+
+.param tstrobe=12.04n width=1n edge=100p amplitude=0 frequency=250e6
+
+* supplies and bench bias
+vdda vdda 0 {vdd}
+vssa vssa 0 0
+vbias vbias_src 0 0.4
+rbias vbias_src vbias 1k
+ibias ibias 0 20u
+vref vref_src 0 0.42
+rref vref_src vref 1k
+
+* rail through 50 ohm, quiet tester pin
+vrail rail_src 0 dc 1.8 sin(1.8 {amplitude} {frequency})
+rrail rail_src vrail 50
+vtest test_src 0 0.9
+rtest test_src vtest 50
+
+* strobes start high, so the operating point ties the hold node
+vstrobe strobe_src 0 pulse({vdd} 0 {width} {edge} {edge} {tstrobe-width-edge} {tstrobe})
+rstrobe strobe_src strobe 50
+* The comparator idles in reset while the held sample is read on HOLD_OUT,
+* because its kickback would still be settling on HOLD_OUT at the read.
+vclk cmp_clk 0 0
+vsel test_sel 0 0
+
+xdut vdda vssa vrail vtest vbias ibias test_sel strobe cmp_clk vref hold_out cmp_out jelly_strobe
+cload hold_out 0 1p
+
+.control
+set num_threads=1
+set wr_singlescale
+save v(hold_out) v(strobe_src)
+
+* run quiet, 250 MHz and 1 MHz records with identical strobes
+tran 5p 1.2281u 0 20p
+wrdata quiet.dat v(strobe_src) v(hold_out)
+destroy all
+alterparam amplitude=0.02
+reset
+tran 5p 1.2281u 0 20p
+wrdata sine_fast.dat v(strobe_src) v(hold_out)
+destroy all
+alterparam frequency=1e6
+reset
+tran 5p 1.2281u 0 20p
+wrdata sine_slow.dat v(strobe_src) v(hold_out)
+.endc
+.end

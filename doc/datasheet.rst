@@ -1,0 +1,219 @@
+jelly-strobe datasheet
+======================
+
+jelly-strobe samples the 1.8 V supply rail of a SKY130 processor tile in
+equivalent time. You strobe it at an offset rate against a repetitive event,
+and each falling STROBE edge takes one sample of the rail through a 4:1
+capacitive attenuator. You read the held sample either as a voltage on
+HOLD_OUT or as a comparator decision against VREF. In test mode the production
+tester drives a second, matched attenuator from the VTEST pin and counts
+comparator decisions over 256 strobes.
+
+The macro runs on its own analog supply VDDA. Clock, reference and bias come
+from outside.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+   * - VDDA
+     - 1.62 V
+     - 1.80 V
+     - 1.98 V
+   * - Temperature
+     - 0 C
+     - 27 C
+     - 100 C
+   * - VBIAS
+     -
+     - 0.40 V
+     -
+   * - IBIAS, sunk from the pin
+     -
+     - 20 uA
+     -
+   * - STROBE rate
+     -
+     - 100 MHz
+     - 100 MHz
+   * - STROBE high time
+     - 1 ns
+     -
+     - 4.5 ns at 100 MHz in compare mode
+   * - VTEST step, peak to peak
+     -
+     -
+     - 0.4 V
+   * - HOLD_OUT load
+     -
+     - 1 pF
+     -
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - VDDA, VSSA
+     - supply
+     - 1.62 to 1.98 V
+     - analog supply
+   * - VRAIL
+     - input
+     - the 1.8 V rail
+     - sampled tile rail, on the rail attenuator
+   * - VTEST
+     - input
+     - 0.4 V step at most
+     - tester pin, on the test attenuator
+   * - VBIAS
+     - input
+     - 0.40 V
+     - level of the divided nodes, through the bias resistors
+   * - IBIAS
+     - input
+     - 20 uA sunk
+     - buffer bias, mirrored 1:5 into each follower
+   * - TEST_SEL
+     - input
+     - logic
+     - low selects the rail, high the tester attenuator
+   * - STROBE
+     - input
+     - logic
+     - switch closed while high, sample taken on the falling edge
+   * - CMP_CLK
+     - input
+     - logic
+     - comparator evaluates while high and resets while low
+   * - VREF
+     - input
+     - near the held level
+     - comparator reference, buffered by the replica follower
+   * - HOLD_OUT
+     - output
+     - 0.43 to 0.51 V
+     - held sample through the two-stage buffer
+   * - CMP_OUT
+     - output
+     - logic
+     - decision, held by the SR latch through reset
+
+The counter js_counter runs on the tile's logic supply. Its ports are clk
+(CMP_CLK), rst_n, start, cmp (CMP_OUT), ones[8:0] and done. It takes decisions
+on the falling edge of CMP_CLK. A window opens on the first falling edge that
+sees start high after low, and the next 256 falling edges are counted. Then
+done rises and ones holds until the next start.
+
+Operation
+---------
+
+The divided node, the mux node and the hold node form one floating island.
+Its charge is conserved from strobe to strobe, so each sample is the rail at
+the sampling instant times a flat gain of 1/4, with no memory of the previous
+sample. The bias resistors restore the island's charge with
+tau_b = 1/(2 pi f_highpass), about 4.2 us at tt and 5.5 us at the slow
+corners.
+
+After power-up, a change of TEST_SEL or a restart of the strobes, wait 5 tau_b
+(27 us at the slow corners) with the strobes running before you measure. A
+TEST_SEL change moves the held level by about 5 mV at tt, which then decays
+with tau_b (``testmode_switch`` bench).
+
+The held sample sits about 60 mV below the tracked level, because the switch's
+channel charge and gate overlap land on the hold capacitor when it opens. This
+pedestal is nearly constant, and you remove it together with the offset by
+subtracting a record taken with a quiet input and identical strobes.
+
+The two readouts are exclusive.
+
+- Voltage mode: hold CMP_CLK low and read HOLD_OUT late in the hold phase,
+  at least 5 ns after the STROBE fall and before the next STROBE rise. A
+  clocked comparator kicks the follower outputs at each CMP_CLK edge, which
+  HOLD_OUT would still show at the read.
+- Compare mode: raise CMP_CLK at least 1 ns after the STROBE fall, when the
+  follower has settled on the held sample, and lower it at least 0.5 ns before
+  the next STROBE rise. With CMP_CLK high for 4 ns at 100 MHz, this allows a
+  STROBE high time of at most 4.5 ns. The decision is valid 1.5 ns after the
+  CMP_CLK rise at the slow corners and holds through the reset phase.
+
+Test mode
+---------
+
+Set TEST_SEL high and keep STROBE and CMP_CLK running. For bandwidth, drive a
+repetitive step of at most 0.4 V peak to peak into VTEST and sweep the strobe
+phase. The -3 dB bandwidth follows from the equivalent-time step response. A
+larger step swings the hold node above 0.5 V, where the switch resistance
+rises and a good die can fail the screen.
+
+For offset, keep VTEST quiet, sweep VREF and take the 50 % point of the
+256-strobe count. In compare mode the path's trip point lies above VREF by a
+systematic offset of about 15 mV at tt, mostly from the comparator's kickback
+onto the floating hold node (``testmode`` bench, trip_offset_mv). Calibration
+removes it. The spread over mismatch is the offset row below.
+
+Characteristics
+---------------
+
+Figures are from the benches of ``signoff/jelly_strobe.toml``, run with
+``signoff sim`` on the schematic view. The core is not drawn yet, so no figure
+is extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - Bench
+   * - Rail reconstruction, 250 MHz over 1 MHz gain, 1 ns strobe
+     - 0.9 to 1.1
+     - 1.014
+     - reconstruct
+   * - The same with a 6 ns strobe
+     - 0.9 to 1.1
+     - 1.010
+     - reconstruct
+   * - Hold droop over 40 ns, ff_hot
+     - 2 mV
+     - 0.63 mV at ff_hot
+     - droop
+   * - Rail-referred noise per sample, 100 C, estimate
+     - 1.5 mV
+     - 1.21 mV
+     - noise
+   * - Offset sigma at the hold node, 30 samples
+     - 6 mV
+     - 4.19 mV
+     - offset
+   * - Power with a 100 MHz strobe
+     - 1 mW
+     - 0.584 mW
+     - power
+   * - High-pass corner
+     - 100 kHz
+     - 37.6 kHz
+     - attenuator
+   * - Hold-node level
+     - 0.5 V
+     - 0.402 V
+     - attenuator
+   * - Rail-to-hold ratio
+     - 4 within 3 %
+     - 4.000
+     - attenuator
+   * - Gain with the strobe phase held still, against the offset-rate gain
+     - 10 %
+     - 6.4 %
+     - attenuator

@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, each time by reading the
+specification and the plan alone and working concrete cases through them. The
+table keeps every fault that was shown, its severity, the fix taken, and the
+bench or test in this repository that covers it. Benches are those of
+``signoff/jelly_strobe.toml``. Where a bench is listed as open, its row stands in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A pfet_01v8 follower at ss_cold, 1.62 V, with a 0.4 to 0.5 V input needs an
+       output above VDDA (threshold near 1.06 V cold), so the current source has
+       no headroom and the gain collapses.
+     - high
+     - pfet_01v8_lvt followers, W 40 L 1, each with its body on its source.
+     - ``buffer`` bench (rows buffer_gain and buffer_headroom at every corner)
+   * - R2
+     - The divided, mux and hold nodes form one floating island, so each sample
+       is a flat gain C1 over the whole island with no memory of the last sample.
+       With the plan's first C1 the ratio was 5.2, and a model with a recursion
+       read the bandwidth 17 % low.
+     - high
+     - C1 sized for a ratio of 4 with the switch closed. The island is modelled
+       as a flat gain times the aperture transfer.
+     - ``attenuator`` bench (row attenuator_ratio). The model is not built yet.
+   * - R3
+     - Records of 1.2 us run inside the 2.5 to 5.5 us settling of the bias
+       network, whose baseline ramp is as large as the held signal, and a sine
+       fit then reads ratios from 0.34 to 1.14 on a sound circuit.
+     - high
+     - Every transient starts with STROBE high. Each record is subtracted sample
+       by sample from a quiet record with identical strobes and fitted with an
+       offset and a slope, and a residual slope over 0.1 mV fails the record.
+     - ``reconstruct`` and ``bandwidth`` benches, and the planted-ramp cases of
+       ``tests/run.tcl``
+   * - R4
+     - A count window right after a TEST_SEL change lands on the island's
+       settling and reads the offset 9 mV low.
+     - medium
+     - Strobes and CMP_CLK run all the time and start gates only the count. The
+       datasheet asks for 5 tau_b after power-up, a TEST_SEL change or a strobe
+       restart.
+     - ``testmode`` bench (open)
+   * - R5
+     - The offset budget left out the followers' current sources, which add
+       their threshold mismatch times gm_cs/gm_f.
+     - medium
+     - Current sources W 40 L 1, common-centroid with the followers, and the term
+       in the budget.
+     - ``offset`` bench (locked row offset, 30 samples)
+   * - R6
+     - The noise budget used a path gain of 0.17 and left out the mirror, whose
+       reference noise the 1:5 ratio multiplies.
+     - medium
+     - The mirror gate is filtered by res_xhigh_po and a MIM capacitor, and noise
+       is referred through the measured path gain.
+     - ``noise`` bench (rows noise and noise_resistors)
+   * - R7
+     - A W 10 um mux nfet doubles tau1, and ss_hot is the worse slow corner.
+     - medium
+     - Mux nfet W 20 um, and the driver is sized at the worse slow corner.
+     - ``aperture`` bench (row aperture_slice) and ``bandwidth`` at both slow corners
+   * - R8
+     - A 256-strobe tally per VREF point over 30 samples would take about 25
+       core-hours.
+     - medium
+     - The offset bench bisects VREF with short transients, and the 256-strobe
+       count runs once, in the test-mode bench.
+     - ``offset`` bench run time
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A single W 40 L 1 follower driving the 1 pF HOLD_OUT load lags the hold
+       node by about 1.5 ns, so its 220 fF gate-source capacitance is not
+       bootstrapped. With the strobe high for half its period the held gain of a
+       250 MHz sine reads about 1.5 times the 1 MHz gain.
+     - high
+     - The buffer has two stages. The matched PMOS followers drive only the
+       comparator and the second stage, so the signal follower tracks the hold
+       node at signal speed, and an nfet follower drives HOLD_OUT.
+     - ``reconstruct`` at a 1 ns strobe (locked rows) and at a half-period
+       strobe (row reconstruct_wide_strobe)
+   * - S2
+     - With the strobe phase held still for tens of microseconds, the bias
+       resistor restores the divided node's mean, the hold node no longer loads
+       the divider, and the gain rises from C1/(C1+C2+C_hold) to C1/(C1+C2).
+     - medium
+     - C1 and C2 are scaled up so that the hold node is about 6 % of the island,
+       with the bias resistor reduced to keep the high-pass corner.
+     - ``attenuator`` bench (open-switch against closed-switch ratio)
+   * - S3
+     - The timing of CMP_CLK against STROBE was not defined, and a comparator
+       clocked at the STROBE fall judges the follower's lagging track level.
+     - medium
+     - The datasheet sets the least delay from the STROBE fall to the CMP_CLK
+       rise, and CMP_CLK must fall before the next STROBE rise.
+     - ``testmode`` bench (open)
+   * - S4
+     - A 0 to 1.8 V tester step, as the port table allowed, swings the divided
+       node to 0.625 V, where the switch resistance rises severalfold.
+     - medium
+     - The datasheet limits the VTEST step to 0.4 V, which keeps the hold node at
+       or below 0.5 V, and the bandwidth bench uses that step.
+     - ``bandwidth`` bench (0.4 V step)

@@ -1,0 +1,333 @@
+# Sampler measurements
+
+namespace eval measure {
+    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+# Read whitespace-separated numeric columns, returned as a list of rows
+proc measure::read_columns {path ncols} {
+    variable number_pattern
+    if {![file exists $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set rows {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != $ncols} {
+            error "$path line $line_number: [llength $fields] fields, expected $ncols"
+        }
+        set row {}
+        foreach field $fields {
+            if {![regexp $number_pattern $field]} {
+                error "$path line $line_number: field [expr {[llength $row] + 1}] is not a number: $field"
+            }
+            lappend row [expr {double($field)}]
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] == 0} {
+        error "$path: no data rows"
+    }
+    return $rows
+}
+
+# Interpolate linearly at each requested instant
+proc measure::interp {times values at_times} {
+    set count [llength $times]
+    if {$count < 2 || $count != [llength $values]} {
+        error "interp: need at least two times and one value per time"
+    }
+    for {set k 1} {$k < $count} {incr k} {
+        if {[lindex $times $k] <= [lindex $times [expr {$k - 1}]]} {
+            error "interp: times do not increase at index $k"
+        }
+    }
+    set first [lindex $times 0]
+    set last [lindex $times end]
+
+    set result {}
+    foreach t $at_times {
+        if {$t < $first || $t > $last} {
+            error "interp: instant $t is outside the record $first to $last"
+        }
+        # Bisect for the interval that holds t
+        set low 0
+        set high [expr {$count - 1}]
+        while {$high - $low > 1} {
+            set middle [expr {($low + $high) / 2}]
+            if {[lindex $times $middle] <= $t} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        set t0 [lindex $times $low]
+        set t1 [lindex $times $high]
+        set v0 [lindex $values $low]
+        set v1 [lindex $values $high]
+        lappend result [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+    }
+    return $result
+}
+
+# Find the interpolated times where values cross level in one direction
+proc measure::crossings {times values level direction} {
+    if {$direction ni {rise fall}} {
+        error "crossings: direction must be rise or fall, got $direction"
+    }
+    if {[llength $times] != [llength $values]} {
+        error "crossings: [llength $times] times against [llength $values] values"
+    }
+    set result {}
+    for {set k 1} {$k < [llength $times]} {incr k} {
+        set v0 [lindex $values [expr {$k - 1}]]
+        set v1 [lindex $values $k]
+        if {$direction eq "rise" ? ($v0 < $level && $v1 >= $level) : ($v0 > $level && $v1 <= $level)} {
+            set t0 [lindex $times [expr {$k - 1}]]
+            set t1 [lindex $times $k]
+            lappend result [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
+        }
+    }
+    return $result
+}
+
+# Solve a small dense system by Gaussian elimination with partial pivoting
+proc measure::solve {matrix vector} {
+    set n [llength $vector]
+    for {set col 0} {$col < $n} {incr col} {
+        set pivot $col
+        for {set row [expr {$col + 1}]} {$row < $n} {incr row} {
+            if {abs([lindex $matrix $row $col]) > abs([lindex $matrix $pivot $col])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $col]) < 1e-12} {
+            error "solve: singular system, the record cannot separate the fitted terms"
+        }
+        if {$pivot != $col} {
+            set swap [lindex $matrix $col]
+            lset matrix $col [lindex $matrix $pivot]
+            lset matrix $pivot $swap
+            set swap [lindex $vector $col]
+            lset vector $col [lindex $vector $pivot]
+            lset vector $pivot $swap
+        }
+        for {set row [expr {$col + 1}]} {$row < $n} {incr row} {
+            set factor [expr {[lindex $matrix $row $col] / [lindex $matrix $col $col]}]
+            for {set k $col} {$k < $n} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $col $k]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $col]}]
+        }
+    }
+    set solution [lrepeat $n 0.0]
+    for {set row [expr {$n - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set k [expr {$row + 1}]} {$k < $n} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $solution $k]}]
+        }
+        lset solution $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $solution
+}
+
+# Fit offset, slope and an optional sine by least squares
+# Time is scaled to the record internally and the result is given in absolute
+# time, so the offset is the fitted line's value at t = 0.
+proc measure::fit_line_sine {times values freq} {
+    set count [llength $times]
+    set terms [expr {$freq > 0 ? 4 : 2}]
+    if {$count != [llength $values]} {
+        error "fit: [llength $times] times against [llength $values] values"
+    }
+    if {$count < $terms + 1} {
+        error "fit: $count samples are too few for $terms terms"
+    }
+    set start [lindex $times 0]
+    set span [expr {[lindex $times end] - $start}]
+    if {$span <= 0} {
+        error "fit: the record has no length"
+    }
+    set omega [expr {2 * acos(-1) * $freq}]
+
+    # Accumulate the normal equations
+    set matrix [lrepeat $terms [lrepeat $terms 0.0]]
+    set vector [lrepeat $terms 0.0]
+    foreach t $times v $values {
+        set u [expr {($t - $start) / $span}]
+        set basis [list 1.0 $u]
+        if {$terms == 4} {
+            lappend basis [expr {sin($omega * $t)}] [expr {cos($omega * $t)}]
+        }
+        for {set i 0} {$i < $terms} {incr i} {
+            set bi [lindex $basis $i]
+            lset vector $i [expr {[lindex $vector $i] + $bi * $v}]
+            for {set j 0} {$j < $terms} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] + $bi * [lindex $basis $j]}]
+            }
+        }
+    }
+    set c [solve $matrix $vector]
+
+    # Convert the scaled line to absolute time
+    set slope [expr {[lindex $c 1] / $span}]
+    set offset [expr {[lindex $c 0] - $slope * $start}]
+    set a [expr {$terms == 4 ? [lindex $c 2] : 0.0}]
+    set b [expr {$terms == 4 ? [lindex $c 3] : 0.0}]
+
+    set sum 0.0
+    foreach t $times v $values {
+        set model [expr {$offset + $slope * $t + $a * sin($omega * $t) + $b * cos($omega * $t)}]
+        set sum [expr {$sum + ($v - $model) ** 2}]
+    }
+    return [dict create offset $offset slope $slope a $a b $b \
+        rms_residual [expr {sqrt($sum / $count)}]]
+}
+
+# Fit offset + slope*t + amplitude*sin(2 pi freq t + phase)
+proc measure::sine_fit {times values freq} {
+    if {$freq <= 0} {
+        error "sine_fit: frequency must be positive, got $freq"
+    }
+    set fit [fit_line_sine $times $values $freq]
+    set a [dict get $fit a]
+    set b [dict get $fit b]
+    return [dict create \
+        amplitude [expr {hypot($a, $b)}] \
+        phase [expr {atan2($b, $a)}] \
+        offset [dict get $fit offset] \
+        slope [dict get $fit slope] \
+        rms_residual [dict get $fit rms_residual]]
+}
+
+# Subtract the quiet record and remove the residual offset and slope
+# The returned slope is the fitted slope times the record length, in volts over
+# the record, and is what limit bounds. Give freq for a sine record: the sine is
+# then fitted with the line but kept, because a line fitted alone to part of a
+# period takes up a slope of the order of the amplitude.
+proc measure::detrend {times signal quiet limit {freq 0}} {
+    if {[llength $signal] != [llength $times] || [llength $quiet] != [llength $times]} {
+        error "detrend: signal, quiet record and times differ in length"
+    }
+    set difference {}
+    foreach s $signal q $quiet {
+        lappend difference [expr {$s - $q}]
+    }
+    set fit [fit_line_sine $times $difference $freq]
+    set offset [dict get $fit offset]
+    set slope [dict get $fit slope]
+    set drift [expr {$slope * ([lindex $times end] - [lindex $times 0])}]
+    if {abs($drift) > $limit} {
+        error [format "detrend: residual slope %.4g V over the record exceeds %.4g V" $drift $limit]
+    }
+
+    set samples {}
+    foreach t $times d $difference {
+        lappend samples [expr {$d - $offset - $slope * $t}]
+    }
+    return [list $samples $drift]
+}
+
+# Find the -3 dB bandwidth of an equivalent-time step response
+# A falling step gives the same bandwidth as a rising one, because the response
+# is normalized to its own DC value.
+proc measure::step_bandwidth {times values} {
+    set count [llength $times]
+    if {$count != [llength $values]} {
+        error "step_bandwidth: [llength $times] times against [llength $values] values"
+    }
+    if {$count < 16} {
+        error "step_bandwidth: $count samples are too few"
+    }
+
+    # Check the time step
+    set step [expr {([lindex $times end] - [lindex $times 0]) / ($count - 1)}]
+    if {$step <= 0} {
+        error "step_bandwidth: times do not increase"
+    }
+    for {set k 1} {$k < $count} {incr k} {
+        set gap [expr {[lindex $times $k] - [lindex $times [expr {$k - 1}]]}]
+        if {abs($gap - $step) > 1e-3 * $step} {
+            error "step_bandwidth: non-uniform time step at index $k"
+        }
+    }
+
+    # Check that the record holds one step
+    set height [expr {[lindex $values end] - [lindex $values 0]}]
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    if {$high - $low <= 0 || abs($height) < 0.5 * ($high - $low)} {
+        error "step_bandwidth: the record holds no step"
+    }
+
+    # Differentiate to the impulse response
+    set impulse {}
+    for {set k 1} {$k < $count} {incr k} {
+        lappend impulse [expr {([lindex $values $k] - [lindex $values [expr {$k - 1}]]) / $height}]
+    }
+
+    # Scan up to Nyquist, then bisect the first crossing
+    set target [expr {1 / sqrt(2)}]
+    set nyquist [expr {0.5 / $step}]
+    set resolution [expr {0.25 / ($count * $step)}]
+    set below 0.0
+    set above ""
+    for {set f $resolution} {$f <= $nyquist} {set f [expr {$f + $resolution}]} {
+        if {[response $impulse $step $f] < $target} {
+            set above $f
+            break
+        }
+        set below $f
+    }
+    if {$above eq ""} {
+        error "step_bandwidth: no -3 dB crossing below Nyquist"
+    }
+    for {set i 0} {$i < 40} {incr i} {
+        set middle [expr {0.5 * ($below + $above)}]
+        if {[response $impulse $step $middle] < $target} {
+            set above $middle
+        } else {
+            set below $middle
+        }
+    }
+    return [expr {0.5 * ($below + $above)}]
+}
+
+# Evaluate the magnitude of a sampled impulse response at one frequency
+proc measure::response {impulse step freq} {
+    set re 0.0
+    set im 0.0
+    set angle [expr {2 * acos(-1) * $freq * $step}]
+    set k 0
+    foreach h $impulse {
+        set re [expr {$re + $h * cos($angle * $k)}]
+        set im [expr {$im - $h * sin($angle * $k)}]
+        incr k
+    }
+    return [expr {hypot($re, $im)}]
+}
+
+# Pick the worst value, the largest by default
+proc measure::worst {values {sense max}} {
+    if {[llength $values] == 0} {
+        error "worst: no values"
+    }
+    if {$sense ni {min max}} {
+        error "worst: sense must be min or max, got $sense"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "worst: not a number: $value"
+        }
+    }
+    return [tcl::mathfunc::$sense {*}$values]
+}
