@@ -8,7 +8,7 @@ BUILD := build
 LEAVES := $(basename $(notdir $(wildcard xschem/js_*.sch)))
 NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists test clean
+.PHONY: all netlists test symbols clean
 
 all: netlists counter
 
@@ -29,3 +29,10 @@ clean:
 	rm -rf $(BUILD)
 
 include mk/counter.mk
+
+# Type out the symbols of the front-end cells from their port lists
+symbols:
+	tclsh xschem/symbol.tcl js_attenuator IN:inout DIV:inout VBIAS:inout VSSA:inout
+	tclsh xschem/symbol.tcl js_test_mux IN0:inout IN1:inout SEL:in OUT:inout VDDA:inout VSSA:inout
+	tclsh xschem/symbol.tcl js_sampling_switch IN:inout OUT:inout GATE:in VSSA:inout
+	tclsh xschem/symbol.tcl js_edge_driver IN:in OUT:out VDDA:inout VSSA:inout

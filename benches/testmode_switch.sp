@@ -59,7 +59,8 @@ while k < 5
 end
 meas tran diva_level find v(xdut.diva) at=199n
 meas tran divb_level find v(xdut.divb) at=199n
-let switch_step_mv = (after - before) * 1000
-print before after switch_step_mv diva_level divb_level
+let signed_step_mv = (after - before) * 1000
+let switch_step_mv = abs(signed_step_mv)
+print before after signed_step_mv switch_step_mv diva_level divb_level
 .endc
 .end

@@ -90,9 +90,29 @@ Benches
 -------
 
 Strobe breakpoints
-   The bandwidth deck stopped with timestep too small at a strobe edge, where two
-   breakpoints of the pulse source were computed 1e-23 s apart. The deck merges
-   breakpoints closer than 10 fs.
+   The bandwidth deck stopped with timestep too small at the 61st strobe edge of
+   its second transient, with the step shown 1e-23 s. Neither the gear method, a
+   default reltol, nor merging breakpoints closer than 10 fs (option minbreak)
+   cleared it. Delaying the first strobe fall by 1.3 ps, so that its edges no
+   longer fall on round figures, did.
+
+Slow tail in the equivalent-time step
+   The step response through the tester path peaks about 10 ps after the edge
+   and then falls by 13 % over the next 500 ps (``bandwidth`` bench, tt). The
+   held value depends on how long the hold node had settled before the switch
+   opened, through the follower's gate capacitance, as the tail was 27 % with
+   the W 80 L 1 follower. A dummy switch on the mux node that cancels the
+   switch's channel charge did not change it, and neither did the mirror's gate
+   line, which was probed and stays within 0.04 mV. The tail is still open. It
+   makes the measured bandwidth depend on the length of the record, so the
+   bandwidth figure stays in ``signoff/pending``.
+
+Feedthrough of the tester edge on the read
+   With an 8 ns period and a 50 % duty cycle, the falling edge of each tester
+   pulse came 2.2 ns ahead of the HOLD_OUT read, which had not settled from its
+   feedthrough. The baseline ahead of the step drifted 0.13 mV over the record,
+   past the 0.1 mV limit. The pulse now falls 3 ns after it rises in a 10 ns
+   period.
 
 Exact comparison of strobe instants
    The sampled records compared strobe crossings of the quiet and signal runs

@@ -1,8 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, each time by reading the
-specification and the plan alone and working concrete cases through them. The
+The plan was reviewed twice, each time by reading the specification and the
+plan alone and working concrete cases through them. The first review came
+before design work. The cases of the second were then checked against the
+first-cut circuit, by the run named in the last column. The
 table keeps every fault that was shown, its severity, the fix taken, and the
 bench or test in this repository that covers it. Benches are those of
 ``signoff/jelly_strobe.toml``. Where a bench is listed as open, its row stands in
@@ -53,7 +55,8 @@ First review
      - Strobes and CMP_CLK run all the time and start gates only the count. The
        datasheet asks for 5 tau_b after power-up, a TEST_SEL change or a strobe
        restart.
-     - ``testmode`` bench (open)
+     - ``testmode_switch`` bench (held level across a TEST_SEL change) and
+       ``testmode`` bench (256-strobe window with the counter in the loop)
    * - R5
      - The offset budget left out the followers' current sources, which add
        their threshold mismatch times gm_cs/gm_f.
@@ -97,11 +100,16 @@ Second review
      - A single W 40 L 1 follower driving the 1 pF HOLD_OUT load lags the hold
        node by about 1.5 ns, so its 220 fF gate-source capacitance is not
        bootstrapped. With the strobe high for half its period the held gain of a
-       250 MHz sine reads about 1.5 times the 1 MHz gain.
+       250 MHz sine reads about 1.5 times the 1 MHz gain. The single follower was
+       not simulated. A two-stage buffer with a W 80 L 1 follower, whose output
+       also carried 200 fF on each comparator input, showed the same fault:
+       1.15 at a 1 ns strobe and 1.42 at a 6 ns strobe.
      - high
      - The buffer has two stages. The matched PMOS followers drive only the
-       comparator and the second stage, so the signal follower tracks the hold
-       node at signal speed, and an nfet follower drives HOLD_OUT.
+       comparator and the second stage, and an nfet follower drives HOLD_OUT.
+       The follower is W 40 L 0.5, whose gate capacitance is about half the hold
+       capacitor, and the comparator inputs carry no added capacitance. The
+       ratio is 1.014 and 1.010 at tt.
      - ``reconstruct`` at a 1 ns strobe (locked rows) and at a half-period
        strobe (row reconstruct_wide_strobe)
    * - S2
@@ -109,20 +117,30 @@ Second review
        resistor restores the divided node's mean, the hold node no longer loads
        the divider, and the gain rises from C1/(C1+C2+C_hold) to C1/(C1+C2).
      - medium
-     - C1 and C2 are scaled up so that the hold node is about 6 % of the island,
-       with the bias resistor reduced to keep the high-pass corner.
-     - ``attenuator`` bench (open-switch against closed-switch ratio)
+     - C1 and C2 are scaled up (1.06 pF and 2.80 pF) so that the hold node is
+       about 6 % of the island, with the bias resistor reduced to about 1 Mohm
+       to keep the high-pass corner. The plan's sizes would give about 21 %,
+       from the capacitor ratios alone. The gain with the phase held still is
+       the divider's gain with the switch open, so the bench compares it with
+       the closed-switch gain instead of settling at each phase, which would
+       take 30 us a phase: 6.4 % at tt.
+     - ``attenuator`` bench (row attenuator_sweep)
    * - S3
      - The timing of CMP_CLK against STROBE was not defined, and a comparator
        clocked at the STROBE fall judges the follower's lagging track level.
      - medium
-     - The datasheet sets the least delay from the STROBE fall to the CMP_CLK
-       rise, and CMP_CLK must fall before the next STROBE rise.
-     - ``testmode`` bench (open)
+     - The datasheet asks for CMP_CLK to rise at least 1 ns after the STROBE
+       fall and to fall at least 0.5 ns before the next STROBE rise, which
+       allows a STROBE high time of 4.5 ns at 100 MHz. The test-mode bench
+       judges every decision against its held sample on a 250 MHz tester sine
+       that steps 2.59 periods a strobe, so a decision on the previous sample
+       would disagree.
+     - ``testmode`` bench (row testmode_decisions)
    * - S4
      - A 0 to 1.8 V tester step, as the port table allowed, swings the divided
        node to 0.625 V, where the switch resistance rises severalfold.
      - medium
      - The datasheet limits the VTEST step to 0.4 V, which keeps the hold node at
-       or below 0.5 V, and the bandwidth bench uses that step.
+       or below 0.5 V, and the bandwidth bench uses that step. The 1.8 V step
+       was not simulated.
      - ``bandwidth`` bench (0.4 V step)

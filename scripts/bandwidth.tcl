@@ -63,7 +63,7 @@ set response {}
 foreach fall [lrange $falls 2 end] value [lrange $values 2 end] quiet [lrange $quiet_values 2 end] {
     set edge {}
     foreach candidate $edges {
-        if {abs($fall - $candidate) < 4e-9} {
+        if {abs($fall - $candidate) < 5e-9} {
             set edge $candidate
         }
     }
@@ -91,9 +91,9 @@ for {set k 0} {$k < $count} {incr k} {
 }
 
 # Check the baseline ahead of the step for drift
-# The record opens about 0.2 ns ahead of the sampling edge, so its first
-# 15 % lies before the step.
-set lead [expr {int(0.15 * $count)}]
+# The record opens about 1.1 ns ahead of the sampling edge, so its first
+# quarter lies before the step and its subthreshold foot.
+set lead [expr {int(0.25 * $count)}]
 set before [lrange $uniform 0 [expr {$lead - 1}]]
 set baseline [lrange $response 0 [expr {$lead - 1}]]
 if {[llength $before] < 8} {

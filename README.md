@@ -15,23 +15,29 @@ The leaf cells are xschem schematics in `xschem/`. The sampling core (`spice/js_
 
 ## Results
 
-Every figure comes from `signoff sim signoff/jelly_strobe.toml BENCH --corner CORNER` on the schematic view (leaf cells as transistors, estimated wire loads, junction areas). Nothing is extracted yet, because the core is not drawn, and the real-number model is not built. Rows that the specification states on the extracted core are therefore met on the schematic only, and they stay open in `signoff/pending` until the layout exists.
+Every figure below comes from one `signoff run signoff/jelly_strobe.toml` over the four corners of the locked limits (tt, ss_hot, ss_cold, ff_hot), on the schematic view: leaf cells as transistors, estimated wire loads and junction areas. Nothing is extracted yet, because the core is not drawn, and the real-number model is not built. Rows that the specification states on the extracted core are therefore met on the schematic only, and they stay open in `signoff/pending` until the layout exists. The worst corner is named.
 
-| Row | Limit | Figure | Bench | Corner | View |
+| Row | Limit | Worst figure | Corner | Bench | View |
 |---|---|---|---|---|---|
-| reconstruct_typical | 0.9 to 1.1 | 1.014 | reconstruct | tt | schematic |
-| reconstruct_wide_strobe (6 ns strobe) | 0.9 to 1.1 | 1.010 | reconstruct | tt | schematic |
-| bandwidth | at least 1 GHz | see `signoff/pending` | bandwidth | tt | schematic |
-| droop | at most 2 mV | 0.63 mV | droop | ff_hot | schematic |
-| noise | at most 1.5 mV | 1.21 mV | noise | tt, 100 C | schematic, estimate |
-| offset (sigma of 30) | at most 6 mV | 4.19 mV | offset | tt | schematic |
-| power | at most 1 mW | 0.584 mW | power | tt | schematic |
-| highpass_corner | at most 100 kHz | 37.6 kHz | attenuator | tt | schematic |
-| hold_level | at most 0.5 V | 0.402 V | attenuator | tt | schematic |
-| attenuator_ratio | 3.88 to 4.12 | 4.000 | attenuator | tt | schematic |
-| testmode_count | 0 | 0 | testmode | tt | schematic |
+| reconstruct_typical | 0.9 to 1.1 | 1.014 | tt | reconstruct | schematic |
+| reconstruct | 0.9 to 1.1 | 1.024 | ff_hot | reconstruct | schematic |
+| reconstruct_wide_strobe (6 ns strobe) | 0.9 to 1.1 | 1.018 | ff_hot | reconstruct | schematic |
+| bandwidth | at least 1 GHz | not measured, see `signoff/pending` | | bandwidth | schematic |
+| droop | at most 2 mV | 0.63 mV | ff_hot | droop | schematic |
+| noise | at most 1.5 mV | 1.24 mV | ff_hot, 100 C | noise | schematic, estimate |
+| offset (sigma of 30) | at most 6 mV | 4.19 mV | tt | offset | schematic |
+| power | at most 1 mW | 0.584 mW | tt | power | schematic |
+| highpass_corner | at most 100 kHz | 50.3 kHz | ff_hot | attenuator | schematic |
+| hold_level | at most 0.5 V | 0.402 V | ff_hot | attenuator | schematic |
+| attenuator_ratio | 3.88 to 4.12 | 4.014 | ff_hot | attenuator | schematic |
+| attenuator_sweep | at most 10 % | 6.5 % | ff_hot | attenuator | schematic |
+| aperture_slice | at most 50 ps | 41.8 ps | ss_hot | aperture | schematic |
+| buffer_gain | at least 0.9 | 0.954 | ff_hot | buffer | schematic |
+| buffer_headroom | at least 0.15 V | 0.26 V | ss_cold | buffer | schematic |
+| comparator_delay | at most 1.5 ns | 0.98 ns | ss_hot | comparator | schematic |
+| testmode_count, testmode_decisions | 0 | 0 | all four | testmode | schematic |
 
-The figures at the other corners are in `spec/table.md` of each run and in the datasheet.
+The figures at each corner are in `build/signoff/jelly_strobe/spec/values.csv` after a run, and in the datasheet.
 
 ## Use
 
