@@ -14,7 +14,6 @@ bandwidth: equivalent-time step response through the tester attenuator
 * the feedthrough of its falling edge has settled on HOLD_OUT.
 .param tsquare=10n tstrobe=10.01n width=1n edge=100p high=3n
 .param first_edge={width+1.5n} step_low=0.7 step_high=1.1 square=0
-.param step_mean={step_low + (step_high - step_low) * (high + 20p) / tsquare}
 
 
 * supplies and bench bias
@@ -29,10 +28,12 @@ rref vref_src vref 1k
 * quiet rail, tester step through 50 ohm
 vrail rail_src 0 1.8
 rrail rail_src vrail 50
-* The quiet record steps once to the pulse train's mean at its first edge, so
-* both records carry the same slow bias-network transient.
-vtest test_src 0 pulse({step_low} {square ? step_high : step_mean}
-+ {first_edge} 20p 20p {square ? high : 1} {square ? tsquare : 2})
+* The quiet record carries the same pulses at the strobe's own period, so each
+* of its samples lands at the same place ahead of a pulse. Both records then
+* load the attenuator alike, and only the sweep across the edge differs. A
+* quiet record that stepped once to the pulses' mean left a drift of
+* 0.3 mV/us between them.
+vtest test_src 0 pulse({step_low} {step_high} {first_edge} 20p 20p {high} {square ? tsquare : tstrobe})
 rtest test_src vtest 50
 
 * strobes start high, so the operating point ties the hold node

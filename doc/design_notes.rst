@@ -97,22 +97,26 @@ Strobe breakpoints
    longer fall on round figures, did.
 
 Slow tail in the equivalent-time step
-   The step response through the tester path peaks about 10 ps after the edge
-   and then falls by 13 % over the next 500 ps (``bandwidth`` bench, tt). The
-   held value depends on how long the hold node had settled before the switch
-   opened, through the follower's gate capacitance, as the tail was 27 % with
-   the W 80 L 1 follower. A dummy switch on the mux node that cancels the
-   switch's channel charge did not change it, and neither did the mirror's gate
-   line, which was probed and stays within 0.04 mV. The tail is still open. It
-   makes the measured bandwidth depend on the length of the record, so the
-   bandwidth figure stays in ``signoff/pending``.
+   The step response through the tester path peaks about 60 ps after its
+   midpoint and then falls by about 7 % over the next 500 ps before it settles
+   (``bandwidth`` bench, tt). With the W 80 L 1 follower the fall was about
+   25 %, so the tail scales with the follower's gate capacitance: the held value
+   depends on how far the follower output has caught up with the hold node when
+   the switch opens. A dummy switch on the mux node, which cancels the switch's
+   channel charge on the island, did not change it. The mirror's gate line was
+   probed and moves by 7 uV. The tail is open. The bandwidth figure normalises
+   the response to its settled end, so it holds only for a record that reaches
+   past the tail, as the bench's does.
 
-Feedthrough of the tester edge on the read
-   With an 8 ns period and a 50 % duty cycle, the falling edge of each tester
-   pulse came 2.2 ns ahead of the HOLD_OUT read, which had not settled from its
-   feedthrough. The baseline ahead of the step drifted 0.13 mV over the record,
-   past the 0.1 mV limit. The pulse now falls 3 ns after it rises in a 10 ns
-   period.
+Drift between the quiet and step records
+   The bandwidth bench first used a quiet record that stepped once to the mean
+   of the tester's square wave. The baseline ahead of the step then drifted
+   0.13 mV over the record with an 8 ns period and a 50 % duty cycle, and
+   0.3 mV/us with a 10 ns period and 3 ns pulses, past the 0.1 mV limit, so the
+   bench failed. The cause was not found: the mirror's gate line and the
+   island's charge balance were ruled out by probing. The quiet record now
+   carries the same pulses at the strobe's own period, so it loads the
+   attenuator exactly as the step record does, and the drift is 0.001 mV.
 
 Exact comparison of strobe instants
    The sampled records compared strobe crossings of the quiet and signal runs

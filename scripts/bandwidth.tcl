@@ -2,11 +2,7 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
-# Work in the run folder
-if {![info exists ::env(SIGNOFF_DIR)]} {
-    error "SIGNOFF_DIR is not set, so the run folder is unknown"
-}
-cd $::env(SIGNOFF_DIR)
+measure::enter_run_folder
 
 # Read strobe, tester source and held output
 proc load_record {path} {

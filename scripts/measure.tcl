@@ -331,3 +331,11 @@ proc measure::worst {values {sense max}} {
     }
     return [tcl::mathfunc::$sense {*}$values]
 }
+
+# Enter the run folder that signoff names
+proc measure::enter_run_folder {} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set, so the run folder is unknown"
+    }
+    cd $::env(SIGNOFF_DIR)
+}

@@ -19,6 +19,30 @@ if {[file exists $misses_path]} {
     close $channel
 }
 
+# Run a post script in a fresh run folder and return its figures
+# The writer is a command prefix, called with the folder, that writes the records.
+proc post_figures {script arguments writer} {
+    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set folder [file join $base post.[pid].[incr ::post_runs]]
+    file mkdir $folder
+    try {
+        {*}$writer $folder
+        set ::env(SIGNOFF_DIR) $folder
+        set output [exec tclsh [file join $::root scripts $script] {*}$arguments]
+    } finally {
+        unset -nocomplain ::env(SIGNOFF_DIR)
+        file delete -force $folder
+    }
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+set post_runs 0
+
 set passed 0
 set failed 0
 set unexpected 0

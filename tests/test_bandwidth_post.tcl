@@ -1,7 +1,5 @@
 # Bandwidth post-script tests
 
-set bandwidth_script [file join $root scripts bandwidth.tcl]
-
 # Write piecewise-linear waves on the union of their breakpoints
 # Each wave is a flat list of times and values. Times that print alike are
 # written once, because the reader needs strictly increasing times.
@@ -105,28 +103,10 @@ proc bandwidth_records {folder f3db} {
     bandwidth_write [file join $folder step.dat] $end [list $strobe $pulses $step_held]
 }
 
-# Run the post script in a folder prepared by a script and return its figures
+# Write the records into a fresh run folder, run the post script there and return its figures
 proc bandwidth_run {prepare} {
-    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-    set folder [file join $base bandwidth_post.[pid].[incr ::bandwidth_runs]]
-    file mkdir $folder
-    try {
-        apply [list folder $prepare] $folder
-        set ::env(SIGNOFF_DIR) $folder
-        set output [exec tclsh $::bandwidth_script]
-    } finally {
-        unset -nocomplain ::env(SIGNOFF_DIR)
-        file delete -force $folder
-    }
-    set figures {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
+    return [post_figures bandwidth.tcl {} [list apply [list folder $prepare]]]
 }
-set bandwidth_runs 0
 
 foreach f3db {3e9 1.5e9} {
     case bandwidth_single_pole_$f3db [string map [list F3DB $f3db] {

@@ -1,7 +1,5 @@
 # Reconstruction post-script tests
 
-set reconstruct_script [file join $root scripts reconstruct.tcl]
-
 # Give the tracked level at one instant
 proc reconstruct_level {t gain freq drift} {
     set span 1.2281e-6
@@ -36,29 +34,14 @@ proc reconstruct_record {path {gain 0} {freq 250e6} {delay 1e-9} {drift 0}} {
 
 # Write the records into a fresh run folder, run the post script there and return its figures
 # Each record is a file name and the arguments after the path of reconstruct_record.
-proc reconstruct_run {records} {
-    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-    set folder [file join $base reconstruct_post.[pid].[incr ::reconstruct_runs]]
-    file mkdir $folder
-    try {
-        foreach {name arguments} $records {
-            reconstruct_record [file join $folder $name] {*}$arguments
-        }
-        set ::env(SIGNOFF_DIR) $folder
-        set output [exec tclsh $::reconstruct_script 250e6 1e6]
-    } finally {
-        unset -nocomplain ::env(SIGNOFF_DIR)
-        file delete -force $folder
+proc reconstruct_write {records folder} {
+    foreach {name arguments} $records {
+        reconstruct_record [file join $folder $name] {*}$arguments
     }
-    set figures {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
 }
-set reconstruct_runs 0
+proc reconstruct_run {records} {
+    return [post_figures reconstruct.tcl {250e6 1e6} [list reconstruct_write $records]]
+}
 
 foreach {fast slow} {0.8 1.0 1.0 0.8} {
     set ratio [expr {$fast / $slow}]

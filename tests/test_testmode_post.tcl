@@ -1,7 +1,5 @@
 # Test-mode post-script tests
 
-set testmode_script [file join $root scripts testmode.tcl]
-
 # Write a count window as the bench's wrdata does and return the true tally
 # Each held sample is a 250 MHz sine of 50 mV peak taken at the middle of the
 # strobe fall, and the comparator trips at trip above VREF on the sample of
@@ -78,27 +76,15 @@ proc testmode_window {path trip previous miscount {drop ""}} {
 }
 
 # Run the post script on one window and return its figures with the true tally
+proc testmode_write {arguments folder} {
+    set ::testmode_tally [testmode_window [file join $folder window.dat] {*}$arguments]
+}
 proc testmode_run {args} {
-    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-    set folder [file join $base testmode_post.[pid].[incr ::testmode_runs]]
-    file mkdir $folder
-    try {
-        set tally [testmode_window [file join $folder window.dat] {*}$args]
-        set ::env(SIGNOFF_DIR) $folder
-        set output [exec tclsh $::testmode_script]
-    } finally {
-        unset -nocomplain ::env(SIGNOFF_DIR)
-        file delete -force $folder
-    }
-    set figures [dict create tally $tally]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
+    set ::testmode_tally {}
+    set figures [post_figures testmode.tcl {} [list testmode_write $args]]
+    dict set figures tally $::testmode_tally
     return $figures
 }
-set testmode_runs 0
 
 foreach trip {0.01 -0.01} {
     case testmode_trip_$trip [string map [list TRIP $trip] {
