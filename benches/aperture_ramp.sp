@@ -289,12 +289,16 @@ echo "slice_eq2_v = $&slice_eq2"
 echo "tau1_ps = $&tau1ps"
 echo "f3db_sim_ghz = $&sim_slow"
 echo "f3db_formula_ghz = $&formula_slow"
-echo "error_pct = $&error_slow"
+let error_slow_size = abs(error_slow)
+let error_fast_size = abs(error_fast)
+echo "signed_error_pct = $&error_slow"
+echo "error_pct = $&error_slow_size"
 echo "f3db_formula_half_ghz = $&half_slow"
 echo "f3db_formula_eq2_ghz = $&eq2_slow"
 echo "f3db_sim_fast_ghz = $&sim_fast"
 echo "f3db_formula_fast_ghz = $&formula_fast"
-echo "error_fast_pct = $&error_fast"
+echo "signed_error_fast_pct = $&error_fast"
+echo "error_fast_pct = $&error_fast_size"
 echo "f3db_formula_half_fast_ghz = $&half_fast"
 echo "f3db_formula_eq2_fast_ghz = $&eq2_fast"
 .endc

@@ -159,16 +159,18 @@ rises and a good die can fail the screen.
 
 For offset, keep VTEST quiet, sweep VREF and take the 50 % point of the
 256-strobe count. In compare mode the path's trip point lies above VREF by a
-systematic offset of about 15 mV at tt, mostly from the comparator's kickback
+systematic offset of 16 to 17 mV, mostly from the comparator's kickback
 onto the floating hold node (``testmode`` bench, trip_offset_mv). Calibration
 removes it. The spread over mismatch is the offset row below.
 
 Characteristics
 ---------------
 
-Figures are from the benches of ``signoff/jelly_strobe.toml``, run with
-``signoff sim`` on the schematic view. The core is not drawn yet, so no figure
-is extracted.
+Figures are from one ``signoff run`` of ``signoff/jelly_strobe.toml`` over its
+four corners, on the schematic view: leaf cells as transistors, estimated wire
+loads and junction areas. The core is not drawn yet, so no figure is
+extracted. A dash marks a corner at which the row is not stated. Noise is at
+100 C at each corner named.
 
 .. list-table::
    :header-rows: 1
@@ -176,44 +178,131 @@ is extracted.
    * - Parameter
      - Limit
      - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
      - Bench
+   * - -3 dB sampling bandwidth
+     - at least 1 GHz
+     - 3.01 GHz
+     - 1.95 GHz
+     - 2.18 GHz
+     - 3.49 GHz
+     - bandwidth
    * - Rail reconstruction, 250 MHz over 1 MHz gain, 1 ns strobe
      - 0.9 to 1.1
      - 1.014
+     - 1.015
+     - 1.008
+     - 1.024
      - reconstruct
    * - The same with a 6 ns strobe
      - 0.9 to 1.1
      - 1.010
+     - 1.010
+     - 1.005
+     - 1.018
      - reconstruct
-   * - Hold droop over 40 ns, ff_hot
-     - 2 mV
-     - 0.63 mV at ff_hot
+   * - Hold droop over 40 ns
+     - at most 2 mV
+     - \-
+     - \-
+     - \-
+     - 0.63 mV
      - droop
-   * - Rail-referred noise per sample, 100 C, estimate
-     - 1.5 mV
+   * - Rail-referred noise per sample, estimate
+     - at most 1.5 mV
      - 1.21 mV
+     - 1.20 mV
+     - \-
+     - 1.24 mV
      - noise
    * - Offset sigma at the hold node, 30 samples
-     - 6 mV
+     - at most 6 mV
      - 4.19 mV
+     - \-
+     - \-
+     - \-
      - offset
    * - Power with a 100 MHz strobe
-     - 1 mW
+     - at most 1 mW
      - 0.584 mW
+     - \-
+     - \-
+     - \-
      - power
    * - High-pass corner
-     - 100 kHz
+     - at most 100 kHz
      - 37.6 kHz
+     - 29.0 kHz
+     - 29.0 kHz
+     - 50.3 kHz
      - attenuator
    * - Hold-node level
-     - 0.5 V
+     - at most 0.5 V
+     - 0.402 V
+     - 0.401 V
+     - 0.401 V
      - 0.402 V
      - attenuator
    * - Rail-to-hold ratio
      - 4 within 3 %
      - 4.000
+     - 3.993
+     - 3.990
+     - 4.014
      - attenuator
    * - Gain with the strobe phase held still, against the offset-rate gain
-     - 10 %
+     - at most 10 %
      - 6.4 %
+     - 6.3 %
+     - 6.3 %
+     - 6.5 %
      - attenuator
+   * - Gate fall through the effective-aperture slice
+     - at most 50 ps
+     - \-
+     - 41.8 ps
+     - 32.0 ps
+     - \-
+     - aperture
+   * - First-stage follower gain
+     - at least 0.9
+     - 0.958
+     - 0.957
+     - 0.959
+     - 0.954
+     - buffer
+   * - Current-source headroom, 0.5 V input
+     - at least 0.15 V
+     - 0.56 V
+     - 0.38 V
+     - 0.26 V
+     - 0.90 V
+     - buffer
+   * - Comparator decision for 1 mV
+     - at most 1.5 ns
+     - 0.63 ns
+     - 0.98 ns
+     - 0.92 ns
+     - 0.50 ns
+     - comparator
+   * - Held-level step at a TEST_SEL change
+     - at most 15 mV
+     - 5.3 mV
+     - 3.7 mV
+     - 3.4 mV
+     - 7.7 mV
+     - testmode_switch
+   * - Test-mode trip point above VREF
+     -
+     - 16.2 mV
+     - 17.3 mV
+     - 16.5 mV
+     - 16.7 mV
+     - testmode
+
+The 2 GHz stretch goal for bandwidth at the slow corners is met at ss_cold and
+missed at ss_hot. The aperture formula, checked against a bench with a linear
+gate ramp, agrees within 10 % only at tt and ff_hot with a 1 V/ns ramp, so the
+model that will use it is not built on it yet.

@@ -22,7 +22,8 @@ Every figure below comes from one `signoff run signoff/jelly_strobe.toml` over t
 | reconstruct_typical | 0.9 to 1.1 | 1.014 | tt | reconstruct | schematic |
 | reconstruct | 0.9 to 1.1 | 1.024 | ff_hot | reconstruct | schematic |
 | reconstruct_wide_strobe (6 ns strobe) | 0.9 to 1.1 | 1.018 | ff_hot | reconstruct | schematic |
-| bandwidth | at least 1 GHz | not measured, see `signoff/pending` | | bandwidth | schematic |
+| bandwidth | at least 1 GHz | 1.95 GHz | ss_hot | bandwidth | schematic |
+| bandwidth_stretch (stretch) | at least 2 GHz | 1.95 GHz, missed | ss_hot | bandwidth | schematic |
 | droop | at most 2 mV | 0.63 mV | ff_hot | droop | schematic |
 | noise | at most 1.5 mV | 1.24 mV | ff_hot, 100 C | noise | schematic, estimate |
 | offset (sigma of 30) | at most 6 mV | 4.19 mV | tt | offset | schematic |
@@ -36,6 +37,7 @@ Every figure below comes from one `signoff run signoff/jelly_strobe.toml` over t
 | buffer_headroom | at least 0.15 V | 0.26 V | ss_cold | buffer | schematic |
 | comparator_delay | at most 1.5 ns | 0.98 ns | ss_hot | comparator | schematic |
 | testmode_count, testmode_decisions | 0 | 0 | all four | testmode | schematic |
+| aperture_ramp_check | at most 10 % | 23.0 %, missed | ss_hot | aperture_ramp | schematic |
 
 The figures at each corner are in `build/signoff/jelly_strobe/spec/values.csv` after a run, and in the datasheet.
 
