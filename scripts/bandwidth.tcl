@@ -49,13 +49,13 @@ foreach fall $falls quiet_fall $quiet_falls {
     }
 }
 
-# Place each sample against the tester edge before it
+# Place each sample against the nearest tester edge
 set low [measure::worst $source min]
 set high [measure::worst $source max]
 set edges [measure::crossings $times $source [expr {($low + $high) / 2.0}] rise]
 set equivalent {}
 set response {}
-# Skip the first two strobes, taken before the square wave had a period behind it
+# Skip the first two strobes, which come before the first tester pulse has a period behind it
 foreach fall [lrange $falls 2 end] value [lrange $values 2 end] quiet [lrange $quiet_values 2 end] {
     set edge {}
     foreach candidate $edges {
