@@ -18,3 +18,4 @@ T {VDDA} -55 55 0 0 0.15 0.15 {}
 T {VSSA} -55 75 0 0 0.15 0.15 {}
 T {@symname} -50 -20 0 0 0.2 0.2 {}
 T {@name} 60 -20 0 0 0.2 0.2 {}
+T {typed out by xschem/symbol.tcl} -50 -40 0 0 0.1 0.1 {hide=true}

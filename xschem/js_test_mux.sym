@@ -22,3 +22,4 @@ T {VDDA} -55 95 0 0 0.15 0.15 {}
 T {VSSA} -55 115 0 0 0.15 0.15 {}
 T {@symname} -50 -20 0 0 0.2 0.2 {}
 T {@name} 60 -20 0 0 0.2 0.2 {}
+T {typed out by xschem/symbol.tcl} -50 -40 0 0 0.1 0.1 {hide=true}

@@ -34,6 +34,7 @@ foreach pin $pins {
     lappend lines "T {[lindex [split $pin :] 0]} -55 [expr {$y - 5}] 0 0 0.15 0.15 {}"
 }
 lappend lines "T {@symname} -50 -20 0 0 0.2 0.2 {}" "T {@name} 60 -20 0 0 0.2 0.2 {}"
+lappend lines "T {typed out by xschem/symbol.tcl} -50 -40 0 0 0.1 0.1 {hide=true}"
 
 set file [open [file join [file dirname [info script]] $cell.sym] w]
 puts $file [join $lines \n]
