@@ -10,7 +10,7 @@ NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(LEAVES)))
 
 .PHONY: all netlists test symbols clean
 
-all: netlists counter
+all: netlists counter layout
 
 netlists: $(NETLISTS)
 
@@ -29,6 +29,7 @@ clean:
 	rm -rf $(BUILD)
 
 include mk/counter.mk
+include mk/layout.mk
 
 # Type out the symbols of the front-end cells from their port lists
 symbols:
@@ -36,3 +37,5 @@ symbols:
 	tclsh xschem/symbol.tcl js_test_mux IN0:inout IN1:inout SEL:in OUT:inout VDDA:inout VSSA:inout
 	tclsh xschem/symbol.tcl js_sampling_switch IN:inout OUT:inout GATE:in VSSA:inout
 	tclsh xschem/symbol.tcl js_edge_driver IN:in OUT:out VDDA:inout VSSA:inout
+
+include mk/crossings.mk

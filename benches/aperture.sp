@@ -32,11 +32,11 @@ vgate sg 0 0
 vstrobe strobe_src 0 pulse({vdd} 0 1n 100p 100p 2n 4n)
 rstrobe strobe_src strobe 50
 
-* Driver loaded by the switch, the hold capacitor and 10 fF of gate wire
+* Driver loaded by the switch, the hold capacitor and the gate route of js_core
 xdriver strobe gate vdda 0 js_edge_driver
 xswitch mux hold gate 0 js_sampling_switch
 xhold hold 0 js_hold_cap
-cwire gate 0 10f
+cwire gate 0 0.6f
 vmux mux_src 0 {vhold}
 rmux mux_src mux 50
 
@@ -59,7 +59,7 @@ let vbeq = 0
 let d1 = 0
 let d2 = 0
 let ron_on = 0
-let wl = 20/0.15
+let wl = 40/0.15
 let vhold = 0
 let vds = 0
 let slice = 0

@@ -52,7 +52,7 @@ let vbeq = 0
 let d1 = 0
 let d2 = 0
 let ron_on = 0
-let wl = 20/0.15
+let wl = 40/0.15
 let vhold = 0
 let vds = 0
 let ceff = 0

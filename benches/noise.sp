@@ -11,11 +11,9 @@ noise: rail-referred noise per held sample, an estimate from .noise
 
 * The kit's res_xhigh_po body is a voltage-dependent resistor that .noise
 * treats as silent, so the thermal noise of the bias resistor and of the
-* mirror's gate filter is added from kT/C, over the whole band. The island
-* term takes C1 + C2 alone and the filter term its 1.25 pF capacitor, each a
-* lower bound of the capacitance that the resistor sees. The filter noise
-* reaches OUTS through gm of the follower source over gm of the follower,
-* about 1.5, and HOLD_OUT at the buffer's gain.
+* mirror's gate filter is added from kT/C, over the whole band. Each
+* capacitance is measured with a current probe well above its corner, and the
+* filter's noise reaches HOLD_OUT at the measured gain from the mirror's gate.
 
 * supplies and bench bias
 vdda vdda 0 {vdd}
@@ -32,13 +30,24 @@ rrail rail_src vrail 50
 vtest test_src 0 0.9
 rtest test_src vtest 50
 
-* switch held closed
-vstrobe strobe 0 {vdd}
+* switch held closed, opened only to measure the hold node
+.param strobe_level={vdd} held_level=0.33
+vstrobe strobe 0 {strobe_level}
 vclk cmp_clk 0 0
 vsel test_sel 0 0
 
 xdut vdda vssa vrail vtest vbias ibias test_sel strobe cmp_clk vref hold_out cmp_out jelly_strobe
 cload hold_out 0 1p
+
+* capacitance probes, idle outside their own runs
+iprobe_island 0 xdut.diva dc 0 ac 0
+iprobe_filter 0 xdut.xcore.xbuffer.pgate dc 0 ac 0
+iprobe_hold 0 xdut.hold dc 0 ac 0
+
+* The open switch leaves the hold node to its leakage, so a noiseless 10 Mohm
+* keeper holds it at the held level while its capacitance is measured.
+vkeep keep_src 0 {held_level}
+rkeep keep_src xdut.hold 10meg noisy=0
 
 .control
 set num_threads=1
@@ -61,6 +70,40 @@ set hold_uv = "$&hold_uv"
 * bias resistor noise below the high-pass corner
 noise v(xdut.diva) vrail dec 20 10 10e3
 let bias_resistor_uv = onoise_total * 1e6
+set bias_resistor_uv = "$&bias_resistor_uv"
+
+* measure the island and filter capacitance and the filter's gain
+alter @vrail[acmag] = 0
+alter @iprobe_island[acmag] = 1
+ac lin 1 10e6 10e6
+let island_c = 1 / (2 * pi * 10e6 * abs(v(xdut.diva)))
+set island_c = "$&island_c"
+alter @iprobe_island[acmag] = 0
+alter @iprobe_filter[acmag] = 1
+ac lin 1 10e6 10e6
+let filter_c = 1 / (2 * pi * 10e6 * abs(v(xdut.xcore.xbuffer.pgate)))
+let filter_gain = abs(v(hold_out)) / abs(v(xdut.xcore.xbuffer.pgate))
+set filter_c = "$&filter_c"
+set filter_gain = "$&filter_gain"
+alter @iprobe_filter[acmag] = 0
+
+* open the switch with the hold node at its tracked level
+op
+let held = v(xdut.hold)
+set held = "$&held"
+alterparam strobe_level = 0
+alterparam held_level = $held
+reset
+alter @vrail[acmag] = 0
+alter @iprobe_hold[acmag] = 1
+op
+if v(xdut.gate) > 0.1 | abs(v(xdut.hold) - $held) > 2m
+  echo "error: the hold node is not at its level with the switch open"
+  quit 1
+end
+ac lin 1 100e6 100e6
+let hold_c = 1 / (2 * pi * 100e6 * abs(v(xdut.hold)))
+set hold_c = "$&hold_c"
 
 * refer the total to the rail
 let path_gain = $path_gain
@@ -69,15 +112,13 @@ let hold_uv = $hold_uv
 let buffer_uv = sqrt(abs($out_uv^2 - (buffer_gain * hold_uv)^2))
 * add the silent resistors from kT/C
 let kelvin = $temp + 273.15
-let island_c = 3.86p
-let filter_c = 1.25p
-let source_over_follower = 1.5
-let island_uv = sqrt(boltz * kelvin / island_c) * 1e6
-let filter_uv = sqrt(boltz * kelvin / filter_c) * 1e6 * source_over_follower
-let resistor_uv = sqrt(island_uv^2 + filter_uv^2) * buffer_gain
+let island_uv = sqrt(boltz * kelvin / $island_c) * buffer_gain * 1e6
+let filter_uv = sqrt(boltz * kelvin / $filter_c) * $filter_gain * 1e6
+let resistor_uv = sqrt(island_uv^2 + filter_uv^2)
+let bias_resistor_uv = $bias_resistor_uv
 
-* take kT/C of the 200 fF hold capacitor where it exceeds the tracked noise
-let hold_ktc_uv = sqrt(boltz * kelvin / 200f) * 1e6
+* take kT/C of the hold node where it exceeds the tracked noise
+let hold_ktc_uv = sqrt(boltz * kelvin / $hold_c) * 1e6
 let sampled_extra_uv = 0
 if hold_ktc_uv > hold_uv
   let sampled_extra_uv = sqrt(hold_ktc_uv^2 - hold_uv^2) * buffer_gain
@@ -85,5 +126,9 @@ end
 let out_total_uv = sqrt($out_uv^2 + resistor_uv^2 + sampled_extra_uv^2)
 let rail_noise_mv = out_total_uv / path_gain / 1000
 print path_gain buffer_gain hold_uv hold_ktc_uv buffer_uv bias_resistor_uv resistor_uv rail_noise_mv
+let island_pf = $island_c * 1e12
+let filter_pf = $filter_c * 1e12
+let hold_ff = $hold_c * 1e15
+print island_pf filter_pf hold_ff
 .endc
 .end

@@ -1,16 +1,20 @@
 comparator path offset at the hold node by reference bisection
 
-.param vref_level=0.42
+.include $ROOT/spice/js_core.spice
+.include $ROOT/spice/jelly_strobe.spice
+.include $ROOT/benches/front_end.spice
+
+.param hold_level=0.4 vref_level=0.4
 
 * Supplies and bias
 vsupply vdda 0 {vdd}
 ibias ibias 0 20u
 
-* Quiet hold node at 0.42 V
+* Quiet hold node at the held level
 * The 1 kohm source clears each kickback well before the next clock, so every
 * decision starts from the same hold level. The mean offset depends on this
 * impedance through the kickback.
-vhold hold_source 0 0.42
+vhold hold_source 0 {hold_level}
 rhold hold_source hold 1k
 xhold hold 0 js_hold_cap
 
@@ -18,11 +22,13 @@ xhold hold 0 js_hold_cap
 vref vref_source 0 {vref_level}
 rref vref_source vref 50
 
-* Buffer pair into the comparator, HOLD_OUT loaded as in use
+* Buffer pair into the comparator, loaded as in use
 xbuffer hold vref outs outr hold_out ibias vdda 0 js_buffer
 cload hold_out 0 1p
 xcomparator outs outr clk out vdda 0 js_comparator
 cout out 0 10f
+xcore_wires 0 hold 0 outs outr 0 js_core_wires
+xtop_wires 0 0 0 outs outr out 0 jelly_strobe_wires
 
 * Comparator clock at 100 MHz through 50 ohm, rising at 2, 12 and 22 ns
 vclk clk_source 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
@@ -30,23 +36,51 @@ rclk clk_source clk 50
 
 .control
 set num_threads=1
-save v(vdda) v(out)
+
+* Find the held level of the strobed front end
+* The first strobe leaves the same pedestal as every later one, and the
+* island moves to its own steady level only over tau_b. So two strobes set
+* the length of this run, and the island's shortfall from VBIAS over the
+* second period is added to the held sample.
+echo "offset: strobing the front end"
+save xfront.hold xfront.diva front_vbias
+tran 5p 20n 0 20p
+let front_held = -1
+let front_island = -1
+let front_bias = -1
+meas tran front_held find v(xfront.hold) at=19.8n
+meas tran front_island avg v(xfront.diva) from=9.9n to=19.9n
+meas tran front_bias avg v(front_vbias) from=9.9n to=19.9n
+if front_held <= 0 | front_island <= 0 | front_bias <= 0
+  echo "error: held level not measured"
+  quit 1
+end
+let held = front_held + front_bias - front_island
+let low = held - 0.05
+let high = held + 0.05
+echo "held_v = $&held"
 
 * Keep the search state in variables, since each tran opens a new plot
 * and takes the vectors of the last one out of scope.
-set hold_level = 0.42
-set low = 0.37
-set high = 0.47
+set hold_level = "$&held"
+set low = "$&low"
+set high = "$&high"
+alterparam hold_level = $hold_level
+alterparam front_strobe_delay = 1
 set failures = 0
 set disagreed = ( )
 
 * Decide at both ends of the range
 * The first clock only settles the SR latch from its operating point. The
 * second and third decisions are read in the reset phase after each clock.
+* Twelve such probes set the length of a sample, and the step may grow to
+* 100 ps between clock edges. A 10 ps cap takes three times as long and finds
+* the same trip point.
 set probe = $low
 alterparam vref_level = $probe
 reset
-tran 10p 29n
+save v(vdda) v(out)
+tran 10p 29n 0 100p
 let half = v(vdda)[0] / 2
 let second = -10
 let third = -10
@@ -75,7 +109,8 @@ end
 set probe = $high
 alterparam vref_level = $probe
 reset
-tran 10p 29n
+save v(vdda) v(out)
+tran 10p 29n 0 100p
 let half = v(vdda)[0] / 2
 let second = -10
 let third = -10
@@ -107,7 +142,8 @@ repeat 10
   set probe = "$&middle"
   alterparam vref_level = $probe
   reset
-  tran 10p 29n
+  save v(vdda) v(out)
+  tran 10p 29n 0 100p
   let half = v(vdda)[0] / 2
   let second = -10
   let third = -10

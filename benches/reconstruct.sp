@@ -37,6 +37,9 @@ set wr_singlescale
 save v(hold_out) v(strobe_src)
 
 * run quiet, 250 MHz and 1 MHz records with identical strobes
+* The 102 strobes of one equivalent-time period set the length. The 20 ps step
+* limit stays, because 30 and 50 ps left a numerical drift of 0.10 to 0.15 mV
+* between the records at ff_hot, past the 0.1 mV limit.
 tran 5p 1.2281u 0 20p
 wrdata quiet.dat v(strobe_src) v(hold_out)
 destroy all

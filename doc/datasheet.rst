@@ -84,7 +84,7 @@ Ports
    * - IBIAS
      - input
      - 20 uA sunk
-     - buffer bias, mirrored 1:5 into each follower
+     - buffer bias, mirrored 1:7.5 into each follower
    * - TEST_SEL
      - input
      - logic
@@ -123,15 +123,18 @@ The divided node, the mux node and the hold node form one floating island.
 Its charge is conserved from strobe to strobe, so each sample is the rail at
 the sampling instant times a flat gain of 1/4, with no memory of the previous
 sample. The bias resistors restore the island's charge with
-tau_b = 1/(2 pi f_highpass), about 4.2 us at tt and 5.5 us at the slow
+tau_b = 1/(2 pi f_highpass), about 4.4 us at tt and 5.7 us at the slow
 corners.
 
-After power-up, a change of TEST_SEL or a restart of the strobes, wait 5 tau_b
-(27 us at the slow corners) with the strobes running before you measure. A
-TEST_SEL change moves the held level by about 5 mV at tt, which then decays
-with tau_b (``testmode_switch`` bench).
+After power-up, wait 40 us with the strobes running before you measure. The
+mirror's gate filter sets this wait at ss_cold, where the follower current is
+then within 0.6 % and the held level within 0.3 mV of their settled values
+(``powerup`` bench). After a change of TEST_SEL or a restart of the strobes,
+wait 5 tau_b (29 us at the slow corners). A TEST_SEL change moves the held
+level by about 6 mV at tt, which then decays with tau_b (``testmode_switch``
+bench).
 
-The held sample sits about 60 mV below the tracked level, because the switch's
+The held sample sits about 70 mV below the tracked level, because the switch's
 channel charge and gate overlap land on the hold capacitor when it opens. This
 pedestal is nearly constant, and you remove it together with the offset by
 subtracting a record taken with a quiet input and identical strobes.

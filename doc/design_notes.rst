@@ -20,6 +20,39 @@ Current-source headroom at ss_cold
    1.62 V with a 0.5 V input. The wider current source and a W 40 L 0.5 follower
    give 0.26 V (``buffer`` bench, ss_cold).
 
+Held sample remembers the follower lag
+   The equivalent-time step through the tester path peaked 7 % above its
+   settled value and fell back over 500 ps (``bandwidth`` bench, tt). Single
+   strobes with the step placed at a chosen time ahead of the edge showed the
+   cause. With the step 250 ps ahead of the STROBE fall, OUTS had covered 86 of
+   its 95 mV when the gate reached 0.6 V, and after the switch opened the hold
+   node rose from 101 to 106 mV while OUTS caught up, a third of the OUTS
+   change. With the step 3 ns ahead, OUTS had settled and the hold node stayed
+   put. The follower output is still settling when the switch opens, and it
+   pushes charge through the follower's gate-source capacitance onto the
+   floating hold node. The lag is linear (a 0.05 V step gives the same ratio
+   as a 0.4 V step), so it is the OUTS time constant, about 140 ps at ff_hot,
+   and not slewing. The fix halves the follower's share of the hold node and
+   speeds OUTS: the hold capacitor went from 200 to 400 fF with the switch and
+   mux widened to keep tau1, the followers went to the minimum L of 0.35 um,
+   and their current sources to 150 uA with half the drain area. ff_hot, the
+   worst corner, went from 1.028 (hold 400 fF and L 0.35 alone) to 1.010. A
+   600 fF hold capacitor with 100 uA also met the 1.02 row, but put the hold
+   node at a sixth of the island, and the open-switch gain error of the
+   ``attenuator`` bench rose to 17 %.
+
+Attenuator sized with the hold node
+   The hold node is part of the island only while the switch conducts, so its
+   share of the island sets the gain error that a tester sees when it holds a
+   strobe phase (``attenuator_sweep``). With the 400 fF hold capacitor the
+   island had to grow to keep that error under 10 %: C1 went from 1.06 to
+   about 1.5 pF and C2 to about 3.9 pF, for a ratio of 4.00 and a sweep error
+   of 8.5 % at tt. The bias resistor went from 1.0 to 0.7 Mohm so that tau_b
+   stays as it was. The larger C1 makes a larger pole with the tester's
+   50 ohm, so the test-mode bandwidth at ss_hot fell from a step-inflated
+   1.95 GHz to about 1.8 GHz. The rail path, driven from a low impedance, is
+   not limited by that pole.
+
 Follower gate capacitance against the hold capacitor
    A W 80 L 1 follower has a gate-source capacitance about twice the 200 fF hold
    capacitor. After the switch opens, the follower output is still catching up
@@ -67,8 +100,36 @@ Sampling switch and driver
 
 Driver faster than needed
    The first driver cut, with a W 4 pull-down, fell through the effective
-   aperture slice in 8.8 ps. The pull-down is W 0.9, sized at ss_hot from the
-   ``aperture`` bench for 42 ps against the 50 ps target.
+   aperture slice in 8.8 ps. The pull-down was cut to W 0.9, sized at ss_hot
+   from the ``aperture`` bench for 42 ps against a 50 ps target.
+
+Driver sized at the edge of its target
+   The W 0.9 pull-down left no room for the drawn gate line, and a 42 ps slice
+   costs 6 % at 2 GHz through sinc. The slice target is now derived from the
+   2 GHz stretch: at most 25 ps at ss_hot, where sinc costs under 2 % at
+   2 GHz, with room for the extracted gate wiring. The switch doubled to W 40,
+   and a W 4 pull-down takes it through the slice in 15 ps at ss_hot and
+   12 ps at tt. A W 3 pull-down cost 1 % and W 2 cost 4 % of the ss_hot
+   bandwidth, so the driver is no longer what limits it. The channel charge of
+   the wider switch doubles, but so does the hold capacitor, so the pedestal
+   stays near 75 mV, and the comparator's kickback onto the hold node halves.
+   The faster edge leaves the charge split between the two sides of the
+   switch nearly as it was.
+
+Gate resistance that extraction hides
+   Extraction here gives capacitance only, so a long poly finger's resistance
+   appears in no simulation. The first-cut switch was one 20 um finger of
+   0.15 um poly, about 130 squares, with a gate RC near 75 ps against a 12 to
+   40 ps slice. Every device on a fast or sensitive gate is now fingered, and
+   the estimated gate RC (48 ohm per square, one-end contact, a third of the
+   finger's resistance) stands beside each device: switch 1 ps (16 fingers of
+   2.5 um), followers 2 ps (8 fingers of 5 um), current sources 2 ps
+   (15 fingers of 4 um), driver pull-down 1 ps and pull-up 4 ps.
+
+A broken model bin at ff
+   A W 6 nf 2 pull-down stopped every ff_hot run with u0 and Pclm not positive
+   at the corner temperature, in the kit's nshort_model.16 bin. W 6 with one
+   finger and W 4 or W 5 with two fingers simulate. The pull-down is W 4 nf 2.
 
 Charge-injection pedestal
    The plan expected the strobed island to settle 15 to 20 mV above VBIAS. The
@@ -97,16 +158,14 @@ Strobe breakpoints
    longer fall on round figures, did.
 
 Slow tail in the equivalent-time step
-   The step response through the tester path peaks about 60 ps after its
-   midpoint and then falls by about 7 % over the next 500 ps before it settles
+   The step response through the tester path peaked about 60 ps after its
+   midpoint and then fell by about 7 % over the next 500 ps before it settled
    (``bandwidth`` bench, tt). With the W 80 L 1 follower the fall was about
-   25 %, so the tail scales with the follower's gate capacitance: the held value
-   depends on how far the follower output has caught up with the hold node when
-   the switch opens. A dummy switch on the mux node, which cancels the switch's
-   channel charge on the island, did not change it. The mirror's gate line was
-   probed and moves by 7 uV. The tail is open. The bandwidth figure normalises
-   the response to its settled end, so it holds only for a record that reaches
-   past the tail, as the bench's does.
+   25 %. A dummy switch on the mux node, which cancels the switch's channel
+   charge on the island, did not change it, and the mirror's gate line moved
+   by 7 uV. The cause was the follower lag (see "Held sample remembers the
+   follower lag" under Buffer), and the row ``bandwidth_overshoot`` now bounds
+   the peak over the value 1 ns later at 1.02.
 
 Drift between the quiet and step records
    The bandwidth bench first used a quiet record that stepped once to the mean
@@ -133,3 +192,198 @@ xschem port direction
    xschem exited with code 10 and no message when an ``iopin`` stood on a port
    whose symbol pin is an input. Ports use ``ipin`` and ``opin`` to match the
    symbol.
+
+Power-up wait shorter than the mirror filter
+   The datasheet's 27 us wait after power-up is 5 tau_b, but the mirror's gate
+   line settles more slowly than the island. With the first-cut W 120 L 1
+   current sources, the ``powerup`` bench at ss_cold read the follower current
+   29 % below its settled value and the held level 1.7 mV off at 27 us, and the
+   current came within 1 % only after 56 us. With the W 60 L 0.5 sources the
+   gate line settles with about 5.5 us at ss_cold, and both figures are within
+   their limits after 37 us, so the bench states a wait of 40 us. The held
+   level follows the follower current by about 0.5 mV per percent, so the two
+   rows bind at the same wait.
+
+Scatter of single held samples
+   With a 200 ns strobe period, a held sample read 3 ns after the STROBE fall
+   moved by up to 0.2 mV from one strobe to the next, because the step control
+   lands differently on each edge. Read 0.5 ns after the fall, samples were off
+   by 5 mV while the hold node still moved. The ``powerup`` bench reads 3 ns
+   after the fall and averages five strobes. HOLD_OUT, behind its 1 pF load,
+   still showed 2 mV outliers at 3 ns, so the bench does not judge it.
+
+Open switch in an operating point
+   With the switch open, the operating point leaves the hold node to its
+   leakage. It sat at 25 mV instead of near 0.34 V, which moved OUTS by 0.3 V.
+   A 100 Gohm keeper did not hold it either, because about 30 pA leaves the
+   node at 100 C. The ``noise_compare`` bench holds the node at the held level
+   of its own transient with a noiseless 10 Mohm keeper (ngspice's noisy=0).
+
+Spectrum of the wrong noise run
+   The ``noise_compare`` bench first read the readout spectrum from the plot
+   noise1, which after two noise runs holds the hold node's spectrum, and the
+   readout came out equal to the tracked hold noise (116 uV). The bench now
+   takes the plot just before the totals with setplot previous.
+
+Reference noise in the compare readout
+   The 1 kohm VREF source of the other benches put 205 uV on OUTS minus OUTR
+   at tt and 100 C, 0.86 mV at the rail, because the replica follower's gate
+   sees its thermal noise up to gigahertz. That noise belongs to the bench and
+   not to the sampler, so the ``noise_compare`` bench bypasses VREF with 100 pF
+   at the pin.
+
+Compare readout noise of the first-cut buffer
+   With the 200 fF hold capacitor and W 120 L 1 current sources, the compare
+   readout came to 1.51 mV at tt, 1.41 mV at ss_hot and 1.61 mV at ff_hot
+   (100 C) against the specification's 1.5 mV. At tt the current sources gave
+   250 uV and the followers 215 uV on OUTS minus OUTR over the 417 ps window,
+   and the held sample 146 uV. The resized core (400 fF hold capacitor,
+   followers at L 0.35, current sources W 60 L 0.5) gives 1.19, 1.12 and
+   1.22 mV (``noise_compare`` bench).
+
+Benches away from the held level
+   The ``buffer`` and ``offset`` benches held the hold node at 0.42 V and the
+   ``comparator`` bench ran at a 1.3 V common mode, while the held level sits
+   50 to 90 mV below VBIAS. The comparator bench read 0.50 ns at ff_hot and
+   0.98 ns at ss_hot, where whole-circuit test-mode decisions took 1.00 ns and
+   1.13 to 1.22 ns. Each of the three benches now strobes the real front end
+   (``benches/front_end.spice``) twice, takes the held level from it and biases
+   its measurement there. On the first-cut core the comparator bench then reads
+   1.07 ns at ff_hot and 1.16 ns at ss_hot for 1 mV.
+
+Held level from two strobes
+   Two strobes leave the held sample 3 to 8 mV below its steady level, because
+   the island reaches its own level only over tau_b. The benches add the
+   island's shortfall from VBIAS, averaged over the second strobe period, to
+   the held sample. At tt this gave 0.3332 V, and a 20 us strobed run settled
+   at 0.3333 V.
+
+Trip point of the follower-driven comparator
+   The ``comparator`` bench drives the comparator from the follower pair, as in
+   use. OUTS carries the HOLD_OUT follower and OUTR does not, so the path trips
+   0.5 to 1.2 mV away from equal inputs, and a 0.1 mV input about equal inputs
+   came out the same way every cycle at tt. The bench now bisects VREF to the
+   trip point first and decides 1 mV and 0.1 mV inputs about it, referred to
+   the hold node.
+
+Front end in every analysis
+   The front end stays in the deck after its own run, and its twelve
+   res_xhigh_po bodies, whose value is an expression, tripled the time of each
+   bisection probe (38 s a sample at tt). An ``.if`` around the front end
+   cannot drop it, because any ``.if`` in a deck made ngspice lose the kit's
+   parameters (Undefined parameter crdlm4). The probes now let the step grow to
+   100 ps between clock edges, which brings a sample back to about 10 s. Five
+   of six mismatch samples gave the same offset with a 10 ps cap, and the sixth
+   moved by one 0.1 mV bisection step.
+
+Operating point overflow in mismatch samples
+   Seven of 30 ss_cold samples of the ``offset`` bench stopped with the error
+   "out of range for ^" in the res_xhigh_po body of the front end's test
+   attenuator. The first Newton iterations of the operating point had driven
+   the body's voltage term to about 1e207 before gmin stepping found the
+   point, and the reported error voided each run. A nodeset of both divided
+   nodes at VBIAS starts the iterations near the point, and all 30 samples
+   run.
+
+Save list lost at reset
+   After alterparam and reset the ``buffer`` deck saved every node and had no
+   device vectors for the headroom, so its measures failed. Scalars made after
+   one analysis also went out of scope in the next. The decks give save again
+   after every reset and declare their scalars in the constant plot first.
+
+Comparison in a control expression
+   ``let t = ... * (k > 0)`` in a .control section ran as an output
+   redirection and left t undefined. Write comparisons there with gt and lt.
+
+Comparator slow at the common mode of ff_hot
+   On the resized core the held level at ff_hot is 0.313 V and the follower
+   outputs sit at 0.635 V, where the comparator's input pair has little
+   overdrive left. It took 1.77 ns for 1 mV and 1.88 ns for 0.1 mV against
+   1.5 ns (``comparator`` bench). The fix belongs to the circuit and is open,
+   so both rows stand in ``signoff/pending``.
+
+Layout
+------
+
+The sampling core is drawn by ``layout/js_core.tcl`` (``make layout``).
+Figures in this section are from the extracted leaves, with the rows of
+``signoff/js_core.toml``.
+
+Generators draw at the origin
+   The kit's ``sky130::*_draw`` procedures set the box to the origin before
+   they draw, so the first devices of a cell landed on top of each other. Each
+   device is now drawn in a cell of its own, placed with ``getcell`` and
+   flattened in place, which keeps every leaf flat.
+
+Script procedure hiding a Magic command
+   A procedure named ``port`` replaced Magic's own ``port`` command, and the
+   first port label stopped the script. The procedure is called ``pin``.
+
+Source strap over a drain
+   In the edge driver the metal2 strap of the sources first ran over every
+   stripe, which on the single-finger stages shorted the outputs to the
+   supplies. LVS found 6 nets against 7. The strap now ends at the last source
+   stripe.
+
+Odd finger counts and dummies
+   LVS drops a dummy only when its four terminals share one net, so a dummy
+   must sit next to a source stripe. M2 and M3 have 15 fingers each, and a
+   diffusion with sources at both ends holds an even number of fingers of
+   each device. Their two odd fingers therefore sit in a short middle island
+   with a drain at each end, and the 14 drain-sharing pairs sit in two outer
+   islands with sources at both ends. Only the outer ends carry dummies.
+
+Unused gate pads below minimum area
+   The generator puts a metal1 pad of 0.071 um2 on each end of a 0.35 um
+   finger, below the 0.083 um2 minimum, and the unused pads of the followers
+   failed Magic's DRC. Both pad rows of the active fingers are now barred,
+   which also lowers their gate resistance, and the dummies' spare pads and
+   the unused bottom pad of M8 are widened.
+
+Metal3 near a MIM capacitor
+   The via stack that takes PGATE to the top plate of C1 first sat 0.67 um
+   from the capacitor, where capm.11 asks 1.34 um for metal3 that is not the
+   bottom plate, and its metal3 island was below the 0.24 um2 minimum area.
+   The stack now sits 1.42 um from C1 on a 0.5 um island.
+
+Substrate tap against the filter resistors
+   The tap between the rows first ran into the guard ring of R1: 0.46 um from
+   the resistor body (poly.9 asks 0.48 um), then 0.21 um from the ring's
+   diffusion (diff/tap.3 asks 0.27 um) with contacts 0.03 um apart. The tap
+   now stops 0.31 um short of the ring and joins it in local interconnect.
+
+Spacing between pieces of one net
+   Magic checks spacing between shapes that do not touch even on one net. A
+   via pad 0.05 um under the next stage's gate bar in the driver, the OUTS
+   via 0.115 um above the stripes of M8, the HOLD strap 0.145 um short of the
+   hold capacitor's top plate, and two VDDA straps 0.05 um apart all failed.
+   Each now overlaps its neighbour or moves clear of it.
+
+Cells overlapping in js_core
+   Splitting the followers into four wells widened the follower row until it
+   reached under the guard ring of the sampling switch. The switch and the
+   driver moved 1.5 um away from the buffer.
+
+Output wiring of the follower pair
+   The extracted core puts 41 fF of wiring and well capacitance on OUTS and
+   38 fF on OUTR, against the 6 fF each of the core's wiring estimate. Most of
+   it is the followers' n-wells, which sit on the outputs, and the straps over
+   the current sources. With M5 drawn as one block in one well, OUTR had
+   34 fF. M5 is now split like M4, so both outputs see two wells, and most
+   of the remaining 3 fF is the gate line of M8 on OUTS.
+
+Picture from Magic in batch mode
+   ``plot pnm`` with the null display draws only a few contact layers,
+   because the display styles that colour the others are not loaded.
+   ``doc/js_core_plot.tcl`` rasterises the flattened cell itself, and
+   ``make layout-png`` converts the result with ImageMagick.
+
+Hold capacitance row without a supply
+   signoff refused the row on the hold capacitor because its deck never uses
+   the corner's supply. The row now states that the capacitor has no supply
+   and that its corners act through the MIM's process corner and the
+   temperature.
+
+Finger width on the layout grid
+   The 4.875 um fingers of MP4 are drawn 4.88 um wide on the generator's grid,
+   so the device is 19.52 um against 19.5 um, well inside LVS's 1 %.

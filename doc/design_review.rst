@@ -144,3 +144,106 @@ Second review
        or below 0.5 V, and the bandwidth bench uses that step. The 1.8 V step
        was not simulated.
      - ``bandwidth`` bench (0.4 V step)
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists, benches and waveforms from a clean-clone
+sign-off run at the four corners, and each case below came with a failing case
+from those runs or worked by hand from them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The equivalent-time step at tt peaked 7.1 % above its settled value and
+       fell back over 500 ps, so the held sample remembered the input over the
+       last 500 ps, and the bandwidth read from the step was inflated.
+     - high
+     - Single-strobe runs showed OUTS still settling when the switch opens, so
+       it pushes charge through the follower's gate capacitance onto the hold
+       node. The hold capacitor doubled to 400 fF with the switch (W 40) and
+       mux (W 60) widened, the followers went to L 0.35, and their current to
+       150 uA from W 60 L 0.5 sources. The step now peaks at most 0.3 % above
+       its value 1 ns later at every corner.
+     - ``bandwidth`` bench (row bandwidth_overshoot, and
+       bandwidth_rail_overshoot for the rail path, which is unmet and listed in
+       ``signoff/pending``)
+   * - C2
+     - The tester's 50 ohm with C1 in series with C2 makes a pole of about
+       40 ps, which sets much of the test-mode bandwidth, so a model from tau1
+       and tau2 alone would miss it by 25 to 50 %.
+     - high
+     - The test-mode row stays as it is. The rail path's own bandwidth, from a
+       1 ohm rail, is a figure of its own (3.5 to 6.4 GHz over the corners).
+       The model is to count the source pole in tau1.
+     - ``bandwidth`` bench with rail=1 (row bandwidth_rail). The model is not
+       built yet.
+   * - C3
+     - The driver's pull-down was sized down to 42 ps through the slice at
+       ss_hot against a 50 ps target, leaving no room for extraction, and ss_hot
+       read 1.95 GHz against the 2 GHz stretch.
+     - medium
+     - The slice target follows from the stretch: at most 25 ps at ss_hot,
+       where sinc costs under 2 % at 2 GHz. A W 4 pull-down gives 15 ps. The
+       stretch is still missed at the slow corners (1.76 and 1.86 GHz on the
+       schematic), because the larger C1 that the hold capacitor needs deepens
+       the source pole.
+     - ``aperture`` bench (row aperture_slice, now at most 25 ps), stretch row
+   * - C4
+     - The 20 um switch was one finger of about 130 squares of poly, and long
+       current-source fingers likewise, so a gate resistance that
+       capacitance-only extraction does not show.
+     - medium
+     - The switch, followers, current sources and driver's last stage are
+       fingered, each with its estimated gate RC beside it (1 to 4 ps against a
+       12 ps slice). The layout keeps the same nf.
+     - size notes in the schematics, and LVS of the drawn core
+   * - C5
+     - The mirror gate filter settles with about 8.4 us at ss_cold, longer than
+       tau_b, so 27 us after power-up the followers would run well below their
+       current.
+     - medium
+     - The power-up bench ramps the supply and bias inputs and finds the wait
+       it supports, 40 us at ss_cold, which the datasheet now states.
+     - ``powerup`` bench (rows powerup_current and powerup_level)
+   * - C6
+     - The buffer, offset and comparator benches ran away from the held level
+       (0.42 V hold, 1.3 V comparator common mode), while test mode decided near
+       the trip point in up to 1.22 ns at ss_hot.
+     - medium
+     - The benches find each corner's held level themselves and run there, and
+       the comparator bench has a 0.1 mV case.
+     - ``buffer``, ``offset`` and ``comparator`` benches (row
+       comparator_delay_small)
+   * - C7
+     - The noise row covered only HOLD_OUT, while the comparator sees OUTS and
+       OUTR directly with a pole near 2 GHz, which reaches 1.4 to 1.6 mV at the
+       rail by hand.
+     - medium
+     - A noise estimate of the compare readout, .noise on OUTS minus OUTR over
+       the comparator's integration window, plus kT/C. It read 1.51 mV at tt on
+       the first cut and 1.12 to 1.22 mV after the changes of C1.
+     - ``noise_compare`` bench (row noise_compare)
+   * - C8
+     - The counter takes start and the release of rst_n unsynchronised, so a
+       start inside the setup window can leave the window closed.
+     - medium
+     - Open. The synchroniser and the counter's own bench come with the
+       counter's flow.
+     - the counter rows in ``signoff/pending``
+   * - C9
+     - The clean-clone CI run took 19 minutes, 17 of them in the sign-off
+       check, before the extracted core and mismatch at every corner.
+     - medium
+     - The bandwidth bench sweeps at 20 ps spacing with a 50 ps step limit,
+       within 0.2 % of the old deck at tt in a fifth of the time. The
+       reconstruction keeps its 20 ps step limit, because coarser steps left a
+       numerical drift between its records.
+     - CI run time, recorded in the design notes

@@ -101,6 +101,8 @@ lassign [measure::detrend $before $baseline $zeros [expr {1e-4 / $scale}]] flat 
 puts [format "bandwidth: baseline drift %.4f mV over the record" [expr {$drift * $scale * 1e3}]]
 
 set f3db [measure::step_bandwidth $uniform $response]
+set overshoot [measure::step_overshoot $uniform $response 1e-9]
 set swing [expr {[measure::worst $response max] - [measure::worst $response min]}]
 puts [format "step_mv = %.3f" [expr {$swing * 1e3}]]
 puts [format "f3db_ghz = %.4f" [expr {$f3db / 1e9}]]
+puts [format "overshoot = %.4f" $overshoot]

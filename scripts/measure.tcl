@@ -302,6 +302,43 @@ proc measure::step_bandwidth {times values} {
     return [expr {0.5 * ($below + $above)}]
 }
 
+# Find the step's peak over its value a given time later
+# The step is measured from the record's first value, so a falling step gives
+# the same ratio as a rising one.
+proc measure::step_overshoot {times values later} {
+    set count [llength $times]
+    if {$count != [llength $values] || $count < 2} {
+        error "step_overshoot: [llength $times] times against [llength $values] values"
+    }
+    set start [lindex $values 0]
+    set height [expr {[lindex $values end] - $start}]
+    if {$height == 0} {
+        error "step_overshoot: the record holds no step"
+    }
+
+    # Find the peak among the samples that have the given time after them
+    set last [expr {[lindex $times end] - $later}]
+    set peak -1e300
+    set at {}
+    foreach t $times v $values {
+        if {$t > $last} {
+            break
+        }
+        set level [expr {($v - $start) / $height}]
+        if {$level > $peak} {
+            set peak $level
+            set at $t
+        }
+    }
+    if {$at eq {} || $peak < 0.5} {
+        error "step_overshoot: the step rises less than [format %.3g $later] s before the record ends"
+    }
+
+    # Read the step a given time after the peak
+    set value [lindex [measure::interp $times $values [list [expr {$at + $later}]]] 0]
+    return [expr {$peak * $height / ($value - $start)}]
+}
+
 # Evaluate the magnitude of a sampled impulse response at one frequency
 proc measure::response {impulse step freq} {
     set re 0.0

@@ -7,13 +7,11 @@ xhold HOLD VSSA js_hold_cap
 xbuffer HOLD VREF OUTS OUTR HOLD_OUT IBIAS VDDA VSSA js_buffer
 .ends js_core
 
-* estimated core wiring
-* The drawn core replaces these estimates by its extracted capacitance, so the
-* level above drops this instance once the core has a layout.
+* core wiring between the leaves
+* The leaves are drawn and extracted, so only the routes that js_core draws
+* between them stand here, as a capacitance-only Magic extraction of the drawn
+* js_core gave them. Every other net of the core is inside a leaf.
 .subckt js_core_wires IN HOLD GATE OUTS OUTR VSSA
-cin IN VSSA 8f
-chold HOLD VSSA 4f
-cgate GATE VSSA 10f
-couts OUTS VSSA 6f
-coutr OUTR VSSA 6f
+chold HOLD VSSA 1f
+cgate GATE VSSA 0.6f
 .ends js_core_wires

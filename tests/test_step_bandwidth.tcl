@@ -73,3 +73,56 @@ case step_rejects_uneven_spacing {
         measure::step_bandwidth $times $values
     }
 }
+
+# Step overshoot tests
+
+# Build a step with a tail that decays after the edge
+proc tail_step {height edge tail} {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 1000} {incr k} {
+        set t [expr {$k * 2e-12}]
+        set v 0.42
+        if {$t >= $edge} {
+            set v [expr {$v + $height * (1 + $tail * exp(-($t - $edge) / 150e-12))}]
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+
+case overshoot_known_tail {
+    lassign [tail_step 0.02 300e-12 0.05] times values
+    set ratio [measure::step_overshoot $times $values 1e-9]
+    set expected [expr {1.05 / (1 + 0.05 * exp(-1e-9 / 150e-12))}]
+    check_close "peak over 1 ns later" $ratio $expected 1e-4
+}
+
+case overshoot_falling_step_same {
+    lassign [tail_step 0.02 300e-12 0.05] times values
+    set rising [measure::step_overshoot $times $values 1e-9]
+    lassign [tail_step -0.02 300e-12 0.05] times values
+    set falling [measure::step_overshoot $times $values 1e-9]
+    check_close "falling over rising" [expr {$falling / $rising}] 1 1e-9
+}
+
+case overshoot_single_pole_is_one {
+    lassign [pole_step 0.02 201.3e-12] times values
+    set ratio [measure::step_overshoot $times $values 1e-9]
+    check_close "peak over 1 ns later" $ratio 1 1e-4
+}
+
+case overshoot_rejects_short_record {
+    lassign [tail_step 0.02 1500e-12 0.05] times values
+    check_error "step_overshoot: the step rises less than 1e-09 s before the record ends" {
+        measure::step_overshoot $times $values 1e-9
+    }
+}
+
+case overshoot_rejects_flat_record {
+    lassign [tail_step 0 300e-12 0.05] times values
+    check_error "step_overshoot: the record holds no step" {
+        measure::step_overshoot $times $values 1e-9
+    }
+}

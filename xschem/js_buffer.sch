@@ -15,12 +15,12 @@ C {iopin.sym} -400 -180 0 0 {name=p7 lab=VDDA}
 C {iopin.sym} -400 -140 0 0 {name=p8 lab=VSSA}
 
 T {Bias reference} -60 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 model=pfet_01v8 W=24 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 model=pfet_01v8 W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDDA}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IBIAS}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=IBIAS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDDA}
-T {W 24 nf 2 L 1: 20 uA, 12 um fingers as in the follower sources} -60 50 0 0 0.2 0.2 {}
+T {W 8 nf 2 L 0.5: 20 uA, 4 um fingers as in the follower sources} -60 50 0 0 0.2 0.2 {}
 
 T {Gate line filter} 240 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 0 0 0 {name=R1 L=90 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
@@ -46,38 +46,43 @@ C {lab_pin.sym} 700 30 0 0 {name=l18 lab=VDDA}
 T {W 25 L 25: 1.25 pF, bottom plate on VDDA} 660 80 0 0 0.2 0.2 {}
 
 T {Follower sources} 840 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M2 model=pfet_01v8 W=120 L=1 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M2 model=pfet_01v8 W=60 L=0.5 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l19 lab=VDDA}
 C {lab_pin.sym} 880 0 0 0 {name=l20 lab=PGATE}
 C {lab_pin.sym} 920 30 0 0 {name=l21 lab=OUTS}
 C {lab_pin.sym} 920 0 0 0 {name=l22 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=M3 model=pfet_01v8 W=120 L=1 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=M3 model=pfet_01v8 W=60 L=0.5 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 0 {name=l23 lab=VDDA}
 C {lab_pin.sym} 1080 0 0 0 {name=l24 lab=PGATE}
 C {lab_pin.sym} 1120 30 0 0 {name=l25 lab=OUTR}
 C {lab_pin.sym} 1120 0 0 0 {name=l26 lab=VDDA}
-T {W 120 nf 10 L 1: 100 uA at 0.15 V overdrive, leaves 0.19 V headroom at ss_cold} 840 50 0 0 0.2 0.2 {}
+T {W 60 nf 15 L 0.5: 1:7.5 mirror, 150 uA at 0.16 V overdrive, 0.32 V headroom
+at ss_cold. Half the area of a W 120 L 1 source, so less drain load on OUTS.
+Gate RC about 2 ps (4 um fingers).} 840 50 0 0 0.2 0.2 {}
 
 T {Follower pair} 840 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 300 0 0 {name=M4 model=pfet_01v8_lvt W=40 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 300 0 0 {name=M4 model=pfet_01v8_lvt W=40 L=0.35 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l27 lab=OUTS}
 C {lab_pin.sym} 880 300 0 0 {name=l28 lab=HOLD}
 C {lab_pin.sym} 920 330 0 0 {name=l29 lab=VSSA}
 C {lab_pin.sym} 920 300 0 0 {name=l30 lab=OUTS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 300 0 0 {name=M5 model=pfet_01v8_lvt W=40 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 300 0 0 {name=M5 model=pfet_01v8_lvt W=40 L=0.35 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 1120 270 0 0 {name=l31 lab=OUTR}
 C {lab_pin.sym} 1080 300 0 0 {name=l32 lab=VREF}
 C {lab_pin.sym} 1120 330 0 0 {name=l33 lab=VSSA}
 C {lab_pin.sym} 1120 300 0 0 {name=l34 lab=OUTR}
-T {W 40 nf 4 L 0.5 lvt: body on source in its own n-well. Short L keeps Cgs near half the hold capacitor, so the held sample tolerates the follower lag.} 840 350 0 0 0.2 0.2 {}
+T {W 40 nf 8 L 0.35 lvt: body on source in its own n-well. OUTS lags the hold node,
+and after the switch opens it pushes charge through Cgs onto the held sample. Minimum L
+gives the least Cgs for the gm, and 150 uA speeds OUTS, so the step overshoot stays near
+1 %. Gate RC about 2 ps (5 um fingers).} 840 350 0 0 0.2 0.2 {}
 
 T {Sink bias} 1340 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M6 model=pfet_01v8 W=12 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M6 model=pfet_01v8 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l35 lab=VDDA}
 C {lab_pin.sym} 1380 0 0 0 {name=l36 lab=PGATE}
 C {lab_pin.sym} 1420 30 0 0 {name=l37 lab=NBIAS}
 C {lab_pin.sym} 1420 0 0 0 {name=l38 lab=VDDA}
-T {W 12 L 1: 10 uA} 1340 50 0 0 0.2 0.2 {}
+T {W 4 L 0.5: 10 uA, one finger of the reference} 1340 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M7 model=nfet_01v8 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 1420 270 0 0 {name=l39 lab=NBIAS}
 C {lab_pin.sym} 1380 300 0 0 {name=l40 lab=NBIAS}

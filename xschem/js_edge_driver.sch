@@ -6,10 +6,12 @@ S {}
 E {}
 T {js_edge_driver} 0 -300 0 0 0.4 0.4 {}
 T {Stages taper by 2.5 from a 0.5 um nfet and a 1.25 um pfet} 0 -250 0 0 0.2 0.2 {}
-T {MN4 W 0.9: the aperture bench puts the slice from V_th to twice the full-drive R_on
-at 1.16 to 1.38 V at ss_hot, the worse slow corner. W 0.9 takes the loaded gate through it
-in 42 ps there and 32 ps at ss_cold and tt. W 1.2 gave 31 ps and W 0.8 gave 48 ps.} 600 130 0 0 0.2 0.2 {}
-T {MP4 W 19.5 nf 4: last step of the 2.5 taper, fast gate rise} 600 -150 0 0 0.2 0.2 {}
+T {MN4 W 4 nf 2: the slice from V_th to twice the full-drive R_on lies at 1.18 to 1.39 V
+at ss_hot, the worse slow corner. The target is 25 ps there, where sinc costs under 2 %
+at 2 GHz with room for the drawn gate line. W 4 takes the W 40 switch through it in 15 ps
+at ss_hot and 12 ps at tt. W 3 cost 1 % and W 2 cost 4 % of the ss_hot bandwidth.
+Gate RC about 1 ps (2 um fingers). W 6 nf 2 lands in an ff model bin that ngspice refuses.} 600 130 0 0 0.2 0.2 {}
+T {MP4 W 19.5 nf 4: last step of the 2.5 taper, fast gate rise, gate RC about 4 ps} 600 -150 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -200 0 0 {name=p1 lab=IN}
 C {opin.sym} -160 -170 0 0 {name=p2 lab=OUT}
 C {iopin.sym} -200 -140 0 0 {name=p3 lab=VDDA}
@@ -49,7 +51,7 @@ C {lab_pin.sym} 620 -90 0 1 {name=l25 lab=VDDA}
 C {lab_pin.sym} 580 -60 0 0 {name=l26 lab=N3}
 C {lab_pin.sym} 620 -30 0 1 {name=l27 lab=OUT}
 C {lab_pin.sym} 620 -60 0 1 {name=l28 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=MN4 W=0.9 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=MN4 W=4 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 30 0 1 {name=l29 lab=OUT}
 C {lab_pin.sym} 580 60 0 0 {name=l30 lab=N3}
 C {lab_pin.sym} 620 90 0 1 {name=l31 lab=VSSA}

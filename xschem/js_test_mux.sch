@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {js_test_mux} 0 -300 0 0 0.4 0.4 {}
-T {W 20 L 0.15: R_on equal to the sampling switch} 0 -150 0 0 0.2 0.2 {}
+T {W 60 nf 12 L 0.15: R_on two thirds of the switch, since mux and switch add in tau1} 0 -150 0 0 0.2 0.2 {}
 T {W 5 L 0.15: nearly off at the 0.4 V level, mostly junction load} 0 150 0 0 0.2 0.2 {}
 T {Select inverter only drives 60 fF of gates} 600 -150 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -240 0 0 {name=p1 lab=IN0}
@@ -14,7 +14,7 @@ C {ipin.sym} -200 -180 0 0 {name=p3 lab=SEL}
 C {iopin.sym} -200 -150 0 0 {name=p4 lab=OUT}
 C {iopin.sym} -200 -120 0 0 {name=p5 lab=VDDA}
 C {iopin.sym} -200 -90 0 0 {name=p6 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MN0 W=20 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MN0 W=60 L=0.15 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 1 {name=l1 lab=IN0}
 C {lab_pin.sym} -20 -60 0 0 {name=l2 lab=SELB}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=OUT}
@@ -24,7 +24,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l5 lab=IN0}
 C {lab_pin.sym} -20 60 0 0 {name=l6 lab=SEL}
 C {lab_pin.sym} 20 90 0 1 {name=l7 lab=OUT}
 C {lab_pin.sym} 20 60 0 1 {name=l8 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -60 0 0 {name=MN1 W=20 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -60 0 0 {name=MN1 W=60 L=0.15 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -90 0 1 {name=l9 lab=IN1}
 C {lab_pin.sym} 280 -60 0 0 {name=l10 lab=SEL}
 C {lab_pin.sym} 320 -30 0 1 {name=l11 lab=OUT}

@@ -1,0 +1,74 @@
+# js_core picture
+
+# Flatten js_core into plain rectangles
+puts "plot: flattening js_core"
+load js_core
+flatten js_core_flat
+load js_core_flat
+select top cell
+set bounds [box values]
+save js_core_flat
+
+# Colour and opacity of each drawn group, bottom first
+set groups {
+    nwell    {nwell}                                    {200 200 120} 0.25
+    diff     {ndiff pdiff psubdiff nsubdiff ndiffc pdiffc psubdiffcont nsubdiffcont} {40 160 40} 0.6
+    poly     {poly nmos pmos nmoslvt pmoslvt xpolyres}  {210 40 40} 0.7
+    li       {locali}                                   {120 80 160} 0.35
+    metal1   {metal1}                                   {40 90 220} 0.45
+    metal2   {metal2}                                   {220 80 180} 0.45
+    metal3   {metal3}                                   {40 180 190} 0.3
+    metal4   {metal4}                                   {230 150 30} 0.3
+}
+
+# Read the rectangles of the flat cell by layer
+set layer ""
+set file [open js_core_flat.mag]
+while {[gets $file line] >= 0} {
+    if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+    if {[lindex $line 0] eq "rect"} {
+        lappend rects($layer) [lrange $line 1 4]
+    }
+}
+close $file
+
+# Scale the cell to 1000 pixels across
+lassign $bounds x0 y0 x1 y1
+set width 1000
+set scale [expr {double($width) / ($x1 - $x0)}]
+set height [expr {int(($y1 - $y0) * $scale) + 1}]
+set image [lrepeat [expr {$width * $height * 3}] 255]
+
+# Blend each group over the image
+foreach {name types colour alpha} $groups {
+    puts "plot: drawing $name"
+    foreach type $types {
+        if {![info exists rects($type)]} continue
+        foreach rect $rects($type) {
+            lassign $rect ax ay bx by
+            set left [expr {int(($ax - $x0) * $scale)}]
+            set right [expr {min($width - 1, int(($bx - $x0) * $scale))}]
+            set top [expr {int(($y1 - $by) * $scale)}]
+            set bottom [expr {min($height - 1, int(($y1 - $ay) * $scale))}]
+            for {set y $top} {$y <= $bottom} {incr y} {
+                for {set x $left} {$x <= $right} {incr x} {
+                    set index [expr {($y * $width + $x) * 3}]
+                    foreach channel $colour {
+                        set old [lindex $image $index]
+                        lset image $index [expr {int($old + ($channel - $old) * $alpha)}]
+                        incr index
+                    }
+                }
+            }
+        }
+    }
+}
+
+# Write the picture as a binary PPM
+set file [open js_core.ppm w]
+fconfigure $file -translation binary
+puts -nonewline $file "P6\n$width $height\n255\n"
+puts -nonewline $file [binary format c* $image]
+close $file
+puts "plot: wrote js_core.ppm, $width x $height"
+quit -noprompt
