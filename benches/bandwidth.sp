@@ -6,9 +6,10 @@ bandwidth: equivalent-time step response through the tester attenuator
 * The strobe runs 20 ps slower than the tester's pulse train, so each strobe
 * lands 20 ps later on the step: 116 strobes sweep 2.3 ns of equivalent time,
 * from about 0.9 ns ahead of the sampling edge, which trails the STROBE fall by
-* the driver's delay. The strobe count sets the deck's length. With 20 ps
-* spacing and a 50 ps step limit the bandwidth reads within 0.2 % of 10 ps
-* spacing and a 10 ps limit at tt, in a fifth of the time. The first
+* the driver's delay. The strobe count sets the deck's length. 20 ps spacing
+* reads the bandwidth within 0.5 % of 10 ps spacing at tt. The step limit
+* stays at 20 ps, because 50 ps left a numerical drift of 0.07 mV across the
+* baseline at ss_cold on the extracted core. The first
 * quarter of the record, which checks the drift, lies ahead of the switch's
 * subthreshold foot, and the last 1.4 ns follow the edge, so the overshoot
 * can be read 1 ns after the peak. The step is 0.4 V, the largest the tester
@@ -60,13 +61,13 @@ set wr_singlescale
 save v(strobe_src) v(test_src) v(rail_src) v(hold_out)
 
 * run quiet and step records with identical strobes
-tran 10p 1.17u 0 50p
+tran 5p 1.17u 0 20p
 let source = v(test_src) + v(rail_src)
 wrdata quiet.dat v(strobe_src) source v(hold_out)
 destroy all
 alterparam square=1
 reset
-tran 10p 1.17u 0 50p
+tran 5p 1.17u 0 20p
 let source = v(test_src) + v(rail_src)
 wrdata step.dat v(strobe_src) source v(hold_out)
 .endc

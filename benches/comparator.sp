@@ -89,7 +89,8 @@ alterparam front_strobe_delay = 1
 
 * Bisect the reference to the path's trip point, from 40 mV to 10 uV
 * Each probe decides three times at one reference and reads the third
-* decision in the reset phase after it. The step may grow to 100 ps between
+* decision in the reset phase after it. These 14 probes and the two 85 ns
+* runs below set the length of the deck. The step may grow to 100 ps between
 * clock edges, which gives the same trip point in a third of the time.
 let low = held - 0.02
 let high = held + 0.02
@@ -133,6 +134,7 @@ end
 let trip = (low + high) / 2
 let trip_offset_mv = (trip - held) * 1000
 echo "trip_offset_mv = $&trip_offset_mv"
+
 * Decide 1 mV and 0.1 mV inputs about the trip point, alternating in sign
 foreach size_mv 1 0.1
   let vref_below = trip - $size_mv * 0.5e-3

@@ -291,16 +291,42 @@ Save list lost at reset
    one analysis also went out of scope in the next. The decks give save again
    after every reset and declare their scalars in the constant plot first.
 
+Device probes in an extracted buffer
+   The ``buffer`` bench read the headroom from the current source's own vds
+   and vdsat (@m.xdut.xm2...), which the extracted buffer no longer has,
+   because its devices are renumbered fingers. The bench now estimates the
+   overdrive from the mirror reference's gate voltage at 20 and 80 uA (square
+   law) and takes it from VDDA minus OUTS. On the schematic the estimate is
+   about 20 mV above the kit's vdsat (0.204 against 0.183 V at tt, 0.198
+   against 0.177 V at ss_cold), so the headroom reads that much low.
+
 Comparison in a control expression
    ``let t = ... * (k > 0)`` in a .control section ran as an output
    redirection and left t undefined. Write comparisons there with gt and lt.
 
 Comparator slow at the common mode of ff_hot
-   On the resized core the held level at ff_hot is 0.313 V and the follower
-   outputs sit at 0.635 V, where the comparator's input pair has little
-   overdrive left. It took 1.77 ns for 1 mV and 1.88 ns for 0.1 mV against
+   On the resized core the held level at ff_hot is 0.314 V and the follower
+   outputs sit at 0.634 V, where the comparator's input pair has little
+   overdrive left. It took 1.79 ns for 1 mV and 1.89 ns for 0.1 mV against
    1.5 ns (``comparator`` bench). The fix belongs to the circuit and is open,
    so both rows stand in ``signoff/pending``.
+
+Droop below the unit check
+   At the crossings of the ranges the ``droop`` figure reads 0.04 to 0.06 mV
+   on the schematic, 30 to 50 times below its 2 mV limit, and the sign-off
+   command took it for a value printed without its unit prefix and failed the
+   row. The deck prints millivolts, so the crossings configuration lists
+   ``droop_mv`` in the bench's ``as_printed``. The sign-off configuration's
+   droop bench has no such entry, and passes at ff_hot only because the
+   drawn core reads 0.23 mV there.
+
+Extracted core at the crossings
+   With the drawn core's layouts in the crossings configuration, the
+   ``buffer`` bench gave no figure at any crossing, because its
+   operating-point probes name the schematic's device ``xdut.xm2``, which
+   extraction renumbers. The ``bandwidth`` measurement also stopped on its
+   residual-slope check at 7 of 12 runs (29 to 168 uV against 24 uV). The
+   cause of that drift was not found. The crossings are run on the schematic.
 
 Layout
 ------

@@ -70,22 +70,25 @@ C {lab_pin.sym} 280 -200 0 0 {name=l30 lab=OUTM}
 C {lab_pin.sym} 320 -170 0 0 {name=l31 lab=DRAINP}
 C {lab_pin.sym} 320 -200 0 0 {name=l32 lab=VSSA}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=16 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {W 16 L 0.5: input pair, area for the 2.1 mV pair offset budget} 40 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=16 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {W 16 L 0.5 lvt: input pair, area for the pair offset budget. The follower
+outputs sit at 0.63 V at ff_hot, where a standard-threshold pair decided
+1 mV in 1.79 ns and the lvt pair in 0.76 ns.} 40 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l33 lab=DRAINM}
 C {lab_pin.sym} -20 0 0 0 {name=l34 lab=INP}
 C {lab_pin.sym} 20 30 0 0 {name=l35 lab=TAIL}
 C {lab_pin.sym} 20 0 0 0 {name=l36 lab=VSSA}
 
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 W=16 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M2 W=16 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {W 16 L 0.5: input pair, matched to M1} 340 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -30 0 0 {name=l37 lab=DRAINP}
 C {lab_pin.sym} 280 0 0 0 {name=l38 lab=INN}
 C {lab_pin.sym} 320 30 0 0 {name=l39 lab=TAIL}
 C {lab_pin.sym} 320 0 0 0 {name=l40 lab=VSSA}
 
-C {sky130_fd_pr/nfet_01v8.sym} 150 200 0 0 {name=M11 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {W 1 L 0.15: clocked tail, slowed to cut the kickback onto the follower outputs} 190 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 150 200 0 0 {name=M11 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W 2 L 0.15: clocked tail, narrow to limit the kickback onto the follower
+outputs. W 1 took 1.89 ns for 0.1 mV at ff_hot.} 190 140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 170 170 0 0 {name=l41 lab=TAIL}
 C {lab_pin.sym} 130 200 0 0 {name=l42 lab=CLK}
 C {lab_pin.sym} 170 230 0 0 {name=l43 lab=VSSA}
