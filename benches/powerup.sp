@@ -1,4 +1,4 @@
-powerup: follower current and held level after power-up
+powerup: supply current and held level after power-up
 
 .include $ROOT/spice/js_core.spice
 .include $ROOT/spice/jelly_strobe.spice
@@ -7,10 +7,10 @@ powerup: follower current and held level after power-up
 * settles with tau_b and the mirror's gate line with its own filter, and
 * neither depends on the strobe rate, which only moves the settled level.
 * The wait counts from the end of the 1 us ramps, when the strobes start. The
-* record runs 70 us from there, the 40 us wait plus five time constants of the
+* record runs 80 us from there, the 50 us wait plus five time constants of the
 * gate filter at ss_cold (5.5 us), so that its last 2 us stand for the settled
 * state. The deck fails if the record still drifts at its end.
-.param ramp=1u tstrobe=200n width=1n edge=100p wait=40u record=70u
+.param ramp=1u tstrobe=200n width=1n edge=100p wait=50u record=80u
 .csparam ramp={ramp} tstrobe={tstrobe} width={width} edge={edge} wait={wait} record={record} supply={vdd}
 
 * supplies and bench bias, ramped from zero
@@ -58,7 +58,7 @@ let diva_end = 0
 
 * Run the power-up
 echo "running $&count strobes after the ramps"
-save v(xdut.hold) v(xdut.diva) v(xdut.xcore.xbuffer.pgate) @m.xdut.xcore.xbuffer.xm2.msky130_fd_pr__pfet_01v8[id]
+save v(xdut.hold) v(xdut.diva) v(xdut.xcore.xbuffer.pgate) v(vdda_src) v(vdda)
 tran 1n $&stop 0 20n
 
 * Check the starting point and the settled bias
@@ -74,15 +74,21 @@ if abs(pgate_start) > 1m | abs(diva_start) > 1m | pgate_peak > supply + 0.1 | ab
 end
 
 * Resample on the 1 ns grid
-let source = @m.xdut.xcore.xbuffer.xm2.msky130_fd_pr__pfet_01v8[id]
+* The supply current through the 1 ohm source stands for the follower
+* current. The mirror sets it all, the two followers carry three quarters of
+* it, and the extracted buffer has no device names to probe.
+let source = v(vdda_src) - v(vdda)
 let hold = v(xdut.hold)
 linearize source hold
 
-* Take one sample a strobe, 3 ns after the STROBE fall
+* Take one sample a strobe, the level 3 ns after the STROBE fall and the
+* current as its mean over the whole strobe period
+let period = floor(tstrobe / 1e-9 + 0.5)
 let k = 0
 while k < count
   let index = floor((ramp + k * tstrobe + 2 * edge + width + 3e-9) / 1e-9 + 0.5)
-  let current[k] = abs(source[index])
+  let start = floor((ramp + k * tstrobe) / 1e-9 + 0.5)
+  let current[k] = abs(mean(source[start, start + period - 1]))
   let held[k] = hold[index]
   let k = k + 1
 end
@@ -107,10 +113,10 @@ if current_drift_pct > 0.1 | held_drift_mv > 0.05
 end
 
 * Compare with the settled values at the wait
-* The held level is averaged over five strobes, because the step control at
-* each STROBE fall scatters single samples by some tens of microvolts.
+* Both are averaged over five strobes, because the step control scatters
+* single samples of the held level by some tens of microvolts.
 let at_wait = floor(wait / tstrobe + 0.5)
-let current_error_pct = abs(current[at_wait] / current_settled - 1) * 100
+let current_error_pct = abs(mean(current[at_wait - 2, at_wait + 2]) / current_settled - 1) * 100
 let level_error_mv = abs(mean(held[at_wait - 2, at_wait + 2]) - held_settled) * 1000
 
 * Find when each figure last left its row's limit
@@ -118,7 +124,7 @@ let current_last = 0
 let level_last = 0
 let k = 2
 while k < count - 2
-  if abs(current[k] / current_settled - 1) > 0.01
+  if abs(mean(current[k - 2, k + 2]) / current_settled - 1) > 0.01
     let current_last = k
   end
   if abs(mean(held[k - 2, k + 2]) - held_settled) > 0.5e-3

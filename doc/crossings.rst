@@ -90,6 +90,12 @@ schematics as transistors, the top level carries its estimated wiring, and
 the core carries only the routes that its drawn layout places between the
 leaves (1 fF on HOLD, 0.6 fF on GATE). No leaf is extracted here.
 
+The bandwidth figures come from the bandwidth deck as it stood then, with a
+50 ps step limit. The deck now keeps a 20 ps limit, which read 0.6 % lower at
+tt on the extracted core, and was not rerun at the crossings. The
+comparator figures come from a later run of that bench alone, after the
+comparator's input pair changed.
+
 Rows
 ----
 

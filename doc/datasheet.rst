@@ -99,11 +99,11 @@ Ports
      - comparator evaluates while high and resets while low
    * - VREF
      - input
-     - near the held level
+     - near the held level, 0.31 to 0.35 V
      - comparator reference, buffered by the replica follower
    * - HOLD_OUT
      - output
-     - 0.43 to 0.51 V
+     - 0.24 to 0.32 V
      - held sample through the two-stage buffer
    * - CMP_OUT
      - output

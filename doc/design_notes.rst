@@ -308,17 +308,19 @@ Comparator slow at the common mode of ff_hot
    On the resized core the held level at ff_hot is 0.314 V and the follower
    outputs sit at 0.634 V, where the comparator's input pair has little
    overdrive left. It took 1.79 ns for 1 mV and 1.89 ns for 0.1 mV against
-   1.5 ns (``comparator`` bench). The fix belongs to the circuit and is open,
-   so both rows stand in ``signoff/pending``.
+   1.5 ns (``comparator`` bench). The input pair is now nfet_01v8_lvt, whose
+   lower threshold restores the overdrive, and the tail went from W 1 to
+   W 2. ff_hot then decides 1 mV in 0.76 ns and 0.1 mV in 0.78 ns, and the
+   slowest corner is ss_cold at 0.97 ns for 0.1 mV. The lvt pair's larger
+   mismatch raised the offset sigma at tt from 3.98 to 4.81 mV (30 samples).
+   A W 4 tail alone gave 1.29 ns at ff_hot but leaves more kickback.
 
 Droop below the unit check
    At the crossings of the ranges the ``droop`` figure reads 0.04 to 0.06 mV
    on the schematic, 30 to 50 times below its 2 mV limit, and the sign-off
    command took it for a value printed without its unit prefix and failed the
-   row. The deck prints millivolts, so the crossings configuration lists
-   ``droop_mv`` in the bench's ``as_printed``. The sign-off configuration's
-   droop bench has no such entry, and passes at ff_hot only because the
-   drawn core reads 0.23 mV there.
+   row. The deck prints millivolts, so both configurations list ``droop_mv``
+   in the bench's ``as_printed``.
 
 Extracted core at the crossings
    With the drawn core's layouts in the crossings configuration, the
@@ -326,7 +328,10 @@ Extracted core at the crossings
    operating-point probes name the schematic's device ``xdut.xm2``, which
    extraction renumbers. The ``bandwidth`` measurement also stopped on its
    residual-slope check at 7 of 12 runs (29 to 168 uV against 24 uV). The
-   cause of that drift was not found. The crossings are run on the schematic.
+   crossings are run on the schematic. The ``buffer`` bench has since dropped
+   its device probes, and the drift came from a 50 ps step limit in the
+   ``bandwidth`` deck (71 uV at ss_cold on the extracted core, 6 uV with the
+   20 ps limit that the deck now keeps).
 
 Layout
 ------
