@@ -73,7 +73,7 @@ set disagreed = ( )
 * Decide at both ends of the range
 * The first clock only settles the SR latch from its operating point. The
 * second and third decisions are read in the reset phase after each clock.
-* Twelve such probes set the length of a sample, and the step may grow to
+* Eleven such probes set the length of a sample, and the step may grow to
 * 100 ps between clock edges. A 10 ps cap takes three times as long and finds
 * the same trip point.
 set probe = $low
@@ -136,8 +136,10 @@ if third > half
   set failures = "$&failed"
 end
 
-* Bisect the reference in 10 steps from 100 mV to 0.1 mV
-repeat 10
+* Bisect the reference in 9 steps from 100 mV to 0.2 mV
+* A 0.2 mV interval adds under 0.06 mV rms to a sigma near 5 mV, and saves a
+* probe in each of the 120 mismatch samples of a sign-off.
+repeat 9
   let middle = ($low + $high) / 2
   set probe = "$&middle"
   alterparam vref_level = $probe

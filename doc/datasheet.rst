@@ -126,10 +126,10 @@ sample. The bias resistors restore the island's charge with
 tau_b = 1/(2 pi f_highpass), about 4.4 us at tt and 5.7 us at the slow
 corners.
 
-After power-up, wait 40 us with the strobes running before you measure. The
-mirror's gate filter sets this wait at ss_cold, where the follower current is
-then within 0.6 % and the held level within 0.3 mV of their settled values
-(``powerup`` bench). After a change of TEST_SEL or a restart of the strobes,
+After power-up, wait 50 us with the strobes running before you measure. The
+mirror's gate filter sets this wait. At ss_cold the supply current, which the
+mirror sets, comes within 1 % of its settled value after 38 us and the held
+level within 0.5 mV after 35 us (``powerup`` bench, extracted core). After a change of TEST_SEL or a restart of the strobes,
 wait 5 tau_b (29 us at the slow corners). A TEST_SEL change moves the held
 level by about 6 mV at tt, which then decays with tau_b (``testmode_switch``
 bench).
@@ -162,18 +162,21 @@ rises and a good die can fail the screen.
 
 For offset, keep VTEST quiet, sweep VREF and take the 50 % point of the
 256-strobe count. In compare mode the path's trip point lies above VREF by a
-systematic offset of 16 to 17 mV, mostly from the comparator's kickback
+systematic offset of 4 to 14 mV over the corners, mostly from the comparator's kickback
 onto the floating hold node (``testmode`` bench, trip_offset_mv). Calibration
 removes it. The spread over mismatch is the offset row below.
 
 Characteristics
 ---------------
 
-Figures are from one ``signoff run`` of ``signoff/jelly_strobe.toml`` over its
-four corners, on the schematic view: leaf cells as transistors, estimated wire
-loads and junction areas. The core is not drawn yet, so no figure is
-extracted. A dash marks a corner at which the row is not stated. Noise is at
-100 C at each corner named.
+Figures are from one ``signoff run`` of ``signoff/jelly_strobe.toml`` over
+its four corners, on the extracted core: the edge driver, switch, hold
+capacitor and buffer are their capacitance-only extractions, and the
+attenuators, mux and comparator are schematics with junction areas and
+estimated wire loads. The offset figures at ss_hot, ss_cold and ff_hot come
+from ``signoff sim signoff/jelly_strobe.toml offset --corner C --samples 30``
+after the offset bench's last change. A dash marks a corner at which the row
+is not stated. Noise is at 100 C at each corner named.
 
 .. list-table::
    :header-rows: 1
@@ -185,127 +188,184 @@ extracted. A dash marks a corner at which the row is not stated. Noise is at
      - ss_cold
      - ff_hot
      - Bench
-   * - -3 dB sampling bandwidth
+   * - -3 dB sampling bandwidth, tester path
      - at least 1 GHz
-     - 3.01 GHz
-     - 1.95 GHz
-     - 2.18 GHz
-     - 3.49 GHz
+     - 2.41 GHz
+     - 1.77 GHz
+     - 1.88 GHz
+     - 2.78 GHz
      - bandwidth
+   * - Step peak over its value 1 ns later, tester path
+     - at most 1.02
+     - 1.001
+     - 1.001
+     - 0.997
+     - 1.010
+     - bandwidth
+   * - -3 dB bandwidth, rail path from 1 ohm
+     - at least 1 GHz
+     - 6.06 GHz
+     - 3.48 GHz
+     - 4.32 GHz
+     - 6.88 GHz
+     - bandwidth, rail=1
+   * - Step peak over its value 1 ns later, rail path
+     - at most 1.02
+     - 1.035
+     - 1.019
+     - 1.015
+     - 1.048
+     - bandwidth, rail=1
    * - Rail reconstruction, 250 MHz over 1 MHz gain, 1 ns strobe
      - 0.9 to 1.1
-     - 1.014
-     - 1.015
-     - 1.008
-     - 1.024
+     - 0.973
+     - 0.975
+     - 0.973
+     - 0.974
      - reconstruct
    * - The same with a 6 ns strobe
      - 0.9 to 1.1
-     - 1.010
-     - 1.010
-     - 1.005
-     - 1.018
+     - 0.982
+     - 0.979
+     - 0.982
+     - 0.979
      - reconstruct
    * - Hold droop over 40 ns
      - at most 2 mV
      - \-
      - \-
      - \-
-     - 0.63 mV
+     - 0.23 mV
      - droop
-   * - Rail-referred noise per sample, estimate
+   * - Rail-referred noise per sample, HOLD_OUT readout, estimate
      - at most 1.5 mV
-     - 1.21 mV
-     - 1.20 mV
+     - 1.05 mV
+     - 1.02 mV
      - \-
-     - 1.24 mV
+     - 1.11 mV
      - noise
+   * - Rail-referred noise per sample, comparator readout, estimate
+     - at most 1.5 mV
+     - 1.36 mV
+     - 1.29 mV
+     - \-
+     - 1.42 mV
+     - noise_compare
    * - Offset sigma at the hold node, 30 samples
      - at most 6 mV
-     - 4.19 mV
-     - \-
-     - \-
-     - \-
+     - 4.80 mV
+     - 4.84 mV
+     - 4.92 mV
+     - 4.82 mV
      - offset
    * - Power with a 100 MHz strobe
      - at most 1 mW
-     - 0.584 mW
+     - 0.770 mW
      - \-
      - \-
      - \-
      - power
    * - High-pass corner
      - at most 100 kHz
-     - 37.6 kHz
-     - 29.0 kHz
-     - 29.0 kHz
-     - 50.3 kHz
+     - 36.2 kHz
+     - 28.0 kHz
+     - 28.1 kHz
+     - 48.2 kHz
      - attenuator
    * - Hold-node level
      - at most 0.5 V
+     - 0.403 V
      - 0.402 V
-     - 0.401 V
-     - 0.401 V
-     - 0.402 V
+     - 0.403 V
+     - 0.404 V
      - attenuator
    * - Rail-to-hold ratio
      - 4 within 3 %
-     - 4.000
-     - 3.993
-     - 3.990
-     - 4.014
+     - 4.012
+     - 3.998
+     - 3.996
+     - 4.032
      - attenuator
    * - Gain with the strobe phase held still, against the offset-rate gain
      - at most 10 %
-     - 6.4 %
-     - 6.3 %
-     - 6.3 %
-     - 6.5 %
+     - 8.8 %
+     - 8.7 %
+     - 8.6 %
+     - 9.0 %
      - attenuator
    * - Gate fall through the effective-aperture slice
-     - at most 50 ps
+     - at most 25 ps
      - \-
-     - 41.8 ps
-     - 32.0 ps
+     - 15.5 ps
+     - 12.4 ps
      - \-
      - aperture
-   * - First-stage follower gain
+   * - First-stage follower gain at the held level
      - at least 0.9
-     - 0.958
-     - 0.957
-     - 0.959
-     - 0.954
+     - 0.925
+     - 0.924
+     - 0.932
+     - 0.909
      - buffer
    * - Current-source headroom, 0.5 V input
      - at least 0.15 V
-     - 0.56 V
-     - 0.38 V
-     - 0.26 V
-     - 0.90 V
+     - 0.60 V
+     - 0.41 V
+     - 0.30 V
+     - 0.96 V
      - buffer
-   * - Comparator decision for 1 mV
+   * - Comparator decision for 1 mV at the hold node
      - at most 1.5 ns
-     - 0.63 ns
-     - 0.98 ns
-     - 0.92 ns
-     - 0.50 ns
+     - 0.62 ns
+     - 0.86 ns
+     - 0.80 ns
+     - 0.76 ns
      - comparator
+   * - Comparator decision for 0.1 mV at the hold node
+     - at most 1.5 ns
+     - 0.66 ns
+     - 0.96 ns
+     - 0.97 ns
+     - 0.78 ns
+     - comparator
+   * - Supply current 50 us after power-up, from settled
+     - at most 1 %
+     - 0.01 %
+     - 0.09 %
+     - 0.12 %
+     - 0.00 %
+     - powerup
+   * - Held level 50 us after power-up, from settled
+     - at most 0.5 mV
+     - 0.01 mV
+     - 0.04 mV
+     - 0.04 mV
+     - 0.02 mV
+     - powerup
    * - Held-level step at a TEST_SEL change
      - at most 15 mV
-     - 5.3 mV
-     - 3.7 mV
-     - 3.4 mV
-     - 7.7 mV
+     - 6.1 mV
+     - 4.9 mV
+     - 4.6 mV
+     - 8.7 mV
      - testmode_switch
    * - Test-mode trip point above VREF
      -
-     - 16.2 mV
-     - 17.3 mV
-     - 16.5 mV
-     - 16.7 mV
+     - 4.4 mV
+     - 14.0 mV
+     - 6.2 mV
+     - 7.1 mV
      - testmode
 
-The 2 GHz stretch goal for bandwidth at the slow corners is met at ss_cold and
-missed at ss_hot. The aperture formula, checked against a bench with a linear
-gate ramp, agrees within 10 % only at tt and ff_hot with a 1 V/ns ramp, so the
-model that will use it is not built on it yet.
+The tester path's bandwidth is set largely by the pole that the tester's
+50 ohm makes with the attenuator's C1 in series with the rest of the island.
+The rail path, driven from a low impedance, reads two to three times higher.
+The 2 GHz stretch goal at the slow corners is missed on the tester path. The
+rail path's step peaks up to 4.8 % above its value 1 ns later at ff_hot,
+because the follower output still settles after the switch opens and moves
+the held sample through the follower's gate capacitance. Inputs that change
+within a few hundred picoseconds of the sampling edge are therefore held a
+few percent high, which the 250 MHz reconstruction does not show. The
+aperture formula, checked against a bench with a linear gate ramp, agrees
+within 10 % only at tt and ff_hot with a 1 V/ns ramp, so the model that will
+use it is not built on it yet.

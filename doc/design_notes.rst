@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and
-the fix taken. Figures are schematic view, at tt unless a corner is named, from
-the bench named in the entry.
+Each entry is a failure met while the sampler was built, with its cause and
+the fix taken. Figures are at tt unless a corner is named, from the bench
+named in the entry. Entries made before the core was drawn are schematic
+view. Later entries name the extracted core where the drawn leaves took part.
 
 Buffer
 ------
@@ -200,9 +201,18 @@ Power-up wait shorter than the mirror filter
    29 % below its settled value and the held level 1.7 mV off at 27 us, and the
    current came within 1 % only after 56 us. With the W 60 L 0.5 sources the
    gate line settles with about 5.5 us at ss_cold, and both figures are within
-   their limits after 37 us, so the bench states a wait of 40 us. The held
-   level follows the follower current by about 0.5 mV per percent, so the two
-   rows bind at the same wait.
+   their limits after 37 us. The held level follows the follower current by
+   about 0.5 mV per percent, so the two rows bind at the same wait.
+
+Power-up current on the extracted buffer
+   The ``powerup`` bench read the follower current from the current source's
+   own drain current, a device that the extracted buffer no longer names, so
+   every run of the sign-off stopped. It now takes the analog supply current
+   through the 1 ohm supply source, which the mirror sets, as its mean over
+   each strobe period. A single sample in the middle of the hold phase
+   scattered by 1.5 % between strobes. On the extracted core the supply
+   current settles within 1 % after 38 us at ss_cold, so the bench and the
+   datasheet state a wait of 50 us.
 
 Scatter of single held samples
    With a 200 ns strobe period, a held sample read 3 ns after the STROBE fall
@@ -332,6 +342,25 @@ Extracted core at the crossings
    its device probes, and the drift came from a 50 ps step limit in the
    ``bandwidth`` deck (71 uV at ss_cold on the extracted core, 6 uV with the
    20 ps limit that the deck now keeps).
+
+Sign-off time
+   The clean-clone CI run of the first cut took 19 minutes on 8 cores, 17 of
+   them in the sign-off check, and the extracted core, the offset row at three
+   more corners, the rail-path bandwidth and the power-up bench came on top.
+   The bandwidth deck now sweeps at 20 ps spacing (half the strobes, within
+   0.5 % at tt) and the aperture ramp bench at a 5 ps step limit (within
+   0.05 %), and the offset bisection stops at 0.2 mV (one probe fewer in each
+   of 120 samples). Coarser step limits in the reconstruction (25 to 50 ps)
+   and bandwidth (50 ps) decks left a numerical drift of 0.07 to 0.15 mV
+   between their quiet and signal records, or moved the ratio by 0.7 %, so
+   both keep 20 ps. A 30 or 50 ps limit did not make the test-mode deck
+   faster. One whole ``signoff run signoff/jelly_strobe.toml`` then took
+   20 min 48 s on 8 cores and 145 core-minutes. The offset rows took about
+   45 of them, the reconstruction 40, the bandwidth 24 and the test-mode
+   window 22. At tt on one thread, with the machine otherwise loaded by other
+   runs, the longest decks took 2 min 49 s (``testmode``), about 2 min 40 s
+   for each strobe width of ``reconstruct``, 1 min 35 s for each ``bandwidth``
+   case and 1 min for ``powerup``, all under the 5 minute benchmark.
 
 Layout
 ------

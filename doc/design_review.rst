@@ -170,8 +170,8 @@ from those runs or worked by hand from them.
        it pushes charge through the follower's gate capacitance onto the hold
        node. The hold capacitor doubled to 400 fF with the switch (W 40) and
        mux (W 60) widened, the followers went to L 0.35, and their current to
-       150 uA from W 60 L 0.5 sources. The step now peaks at most 0.3 % above
-       its value 1 ns later at every corner.
+       150 uA from W 60 L 0.5 sources. With the core extracted the step now
+       peaks at most 1.6 % above its value 1 ns later, at ff_hot.
      - ``bandwidth`` bench (row bandwidth_overshoot, and
        bandwidth_rail_overshoot for the rail path, which is unmet and listed in
        ``signoff/pending``)
@@ -210,8 +210,9 @@ from those runs or worked by hand from them.
        tau_b, so 27 us after power-up the followers would run well below their
        current.
      - medium
-     - The power-up bench ramps the supply and bias inputs and finds the wait
-       it supports, 40 us at ss_cold, which the datasheet now states.
+     - The power-up bench ramps the supply and bias inputs. The supply
+       current settles within 1 % in 38 us at ss_cold and the held level within
+       0.5 mV in 35 us, and the datasheet states a 50 us wait.
      - ``powerup`` bench (rows powerup_current and powerup_level)
    * - C6
      - The buffer, offset and comparator benches ran away from the held level
@@ -242,8 +243,10 @@ from those runs or worked by hand from them.
      - The clean-clone CI run took 19 minutes, 17 of them in the sign-off
        check, before the extracted core and mismatch at every corner.
      - medium
-     - The bandwidth bench sweeps at 20 ps spacing with a 50 ps step limit,
-       within 0.2 % of the old deck at tt in a fifth of the time. The
-       reconstruction keeps its 20 ps step limit, because coarser steps left a
-       numerical drift between its records.
+     - The bandwidth bench sweeps at 20 ps spacing, half the strobes of the
+       old deck, within 0.5 % of it at tt. The aperture ramp bench takes a
+       5 ps step limit. The reconstruction and bandwidth decks keep their
+       20 ps step limits, because coarser steps left a numerical drift
+       between their records. The offset row at three more corners adds
+       about a quarter of the sign-off time.
      - CI run time, recorded in the design notes

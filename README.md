@@ -11,41 +11,56 @@ jelly-strobe is an on-die equivalent-time sampler for the 1.8 V supply rail of a
                                                                   VREF --------------+-------------OUTR---+
 ```
 
-The leaf cells are xschem schematics in `xschem/`. The sampling core (`spice/js_core.spice`) and the top level (`spice/jelly_strobe.spice`) are SPICE netlists that instantiate the leaves, each with its estimated wiring in a separate subcircuit. The counter is `rtl/js_counter.sv`. The datasheet is `doc/datasheet.rst`.
+The leaf cells are xschem schematics in `xschem/`. The sampling core (`spice/js_core.spice`) and the top level (`spice/jelly_strobe.spice`) are SPICE netlists that instantiate the leaves, each with its wiring in a separate subcircuit. The four leaves of the core (edge driver, switch, hold capacitor and buffer) are drawn in Magic by `layout/js_core.tcl`, and sign-off simulates their capacitance-only extraction. The counter is `rtl/js_counter.sv`. The datasheet is `doc/datasheet.rst`.
+
+![The drawn sampling core](doc/js_core.png)
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/jelly_strobe.toml` over the four corners of the locked limits (tt, ss_hot, ss_cold, ff_hot), on the schematic view: leaf cells as transistors, estimated wire loads and junction areas. Nothing is extracted yet, because the core is not drawn, and the real-number model is not built. Rows that the specification states on the extracted core are therefore met on the schematic only, and they stay open in `signoff/pending` until the layout exists. The worst corner is named.
+Every figure below comes from one `signoff run signoff/jelly_strobe.toml` over the four corners of the locked limits (tt, ss_hot, ss_cold, ff_hot), except the offset rows at the corners other than tt, which come from `signoff sim signoff/jelly_strobe.toml offset --corner C --samples 30` after the offset bench's last change. The view is the extracted core: the four drawn leaves (edge driver, switch, hold capacitor, buffer) are their capacitance-only Magic extractions, and the attenuators, mux and comparator are schematics with junction areas and estimated wire loads. The sign-off command labels these rows "schematic", because blocks that are not drawn take part. The real-number model is not built. The worst corner is named.
 
-| Row | Limit | Worst figure | Corner | Bench | View |
-|---|---|---|---|---|---|
-| reconstruct_typical | 0.9 to 1.1 | 1.014 | tt | reconstruct | schematic |
-| reconstruct | 0.9 to 1.1 | 1.024 | ff_hot | reconstruct | schematic |
-| reconstruct_wide_strobe (6 ns strobe) | 0.9 to 1.1 | 1.018 | ff_hot | reconstruct | schematic |
-| bandwidth | at least 1 GHz | 1.95 GHz | ss_hot | bandwidth | schematic |
-| bandwidth_stretch (stretch) | at least 2 GHz | 1.95 GHz, missed | ss_hot | bandwidth | schematic |
-| droop | at most 2 mV | 0.63 mV | ff_hot | droop | schematic |
-| noise | at most 1.5 mV | 1.24 mV | ff_hot, 100 C | noise | schematic, estimate |
-| offset (sigma of 30) | at most 6 mV | 4.19 mV | tt | offset | schematic |
-| power | at most 1 mW | 0.584 mW | tt | power | schematic |
-| highpass_corner | at most 100 kHz | 50.3 kHz | ff_hot | attenuator | schematic |
-| hold_level | at most 0.5 V | 0.402 V | ff_hot | attenuator | schematic |
-| attenuator_ratio | 3.88 to 4.12 | 4.014 | ff_hot | attenuator | schematic |
-| attenuator_sweep | at most 10 % | 6.5 % | ff_hot | attenuator | schematic |
-| aperture_slice | at most 50 ps | 41.8 ps | ss_hot | aperture | schematic |
-| buffer_gain | at least 0.9 | 0.954 | ff_hot | buffer | schematic |
-| buffer_headroom | at least 0.15 V | 0.26 V | ss_cold | buffer | schematic |
-| comparator_delay | at most 1.5 ns | 0.98 ns | ss_hot | comparator | schematic |
-| testmode_count, testmode_decisions | 0 | 0 | all four | testmode | schematic |
-| aperture_ramp_check | at most 10 % | 23.0 %, missed | ss_hot | aperture_ramp | schematic |
+| Row | Limit | Worst figure | Corner | Bench |
+|---|---|---|---|---|
+| reconstruct_typical | 0.9 to 1.1 | 0.973 | tt | reconstruct |
+| reconstruct | 0.9 to 1.1 | 0.973 | tt | reconstruct |
+| reconstruct_wide_strobe (6 ns strobe) | 0.9 to 1.1 | 0.979 | ff_hot | reconstruct |
+| bandwidth, tester path | at least 1 GHz | 1.77 GHz | ss_hot | bandwidth |
+| bandwidth_stretch (stretch) | at least 2 GHz | 1.77 GHz, missed | ss_hot | bandwidth |
+| bandwidth_overshoot | at most 1.02 | 1.010 | ff_hot | bandwidth |
+| bandwidth_rail, rail path from 1 ohm | at least 1 GHz | 3.48 GHz | ss_hot | bandwidth, rail=1 |
+| bandwidth_rail_overshoot | at most 1.02 | 1.048, missed at tt and ff_hot | ff_hot | bandwidth, rail=1 |
+| droop | at most 2 mV | 0.23 mV | ff_hot | droop |
+| noise, HOLD_OUT readout | at most 1.5 mV | 1.11 mV | ff_hot, 100 C | noise, estimate |
+| noise_compare, comparator readout | at most 1.5 mV | 1.42 mV | ff_hot, 100 C | noise_compare, estimate |
+| offset (sigma of 30) | at most 6 mV | 4.80 mV | tt | offset |
+| offset_corners (sigma of 30) | at most 6 mV | 4.92 mV | ss_cold | offset |
+| power | at most 1 mW | 0.770 mW | tt | power |
+| highpass_corner | at most 100 kHz | 48.2 kHz | ff_hot | attenuator |
+| hold_level | at most 0.5 V | 0.404 V | ff_hot | attenuator |
+| attenuator_ratio | 3.88 to 4.12 | 4.032 | ff_hot | attenuator |
+| attenuator_sweep | at most 10 % | 9.0 % | ff_hot | attenuator |
+| attenuator_match (30 samples) | within 1 % | 0.054 % | tt | attenuator_match |
+| aperture_slice | at most 25 ps | 15.5 ps | ss_hot | aperture |
+| buffer_gain | at least 0.9 | 0.909 | ff_hot | buffer |
+| buffer_headroom | at least 0.15 V | 0.30 V | ss_cold | buffer |
+| comparator_delay, 1 mV | at most 1.5 ns | 0.86 ns | ss_hot | comparator |
+| comparator_delay_small, 0.1 mV | at most 1.5 ns | 0.97 ns | ss_cold | comparator |
+| powerup_current, 50 us after power-up | at most 1 % | 0.12 % | ss_cold | powerup |
+| powerup_level, 50 us after power-up | at most 0.5 mV | 0.04 mV | ss_cold | powerup |
+| testmode_count, testmode_decisions | 0 | 0 | all four | testmode |
+| testmode_switch_step | at most 15 mV | 8.7 mV | ff_hot | testmode_switch |
+| aperture_ramp_check | at most 10 % | 23.1 %, missed | ss_hot | aperture_ramp |
+| aperture_ramp_check_fast | at most 10 % | 14.1 %, missed | tt | aperture_ramp |
 
-The figures at each corner are in `build/signoff/jelly_strobe/spec/values.csv` after a run, and in the datasheet.
+The drawn leaves are judged on their own by `signoff run signoff/js_core.toml` at tt, ss_hot and ff_hot: zero DRC errors in KLayout and Magic, an LVS match for each, and one row each on the extraction (switch on-resistance at most 65 ohm, 54 ohm at ss_hot; driver slice at most 25 ps, 15 ps at ss_hot; hold capacitance 300 to 500 fF, 376 to 479 fF; follower gain at least 0.9, 0.908 at ff_hot).
+
+The figures at each corner are in `build/signoff/jelly_strobe/spec/values.csv` after a run, and in the datasheet. The missed rows and what is not built stand in `signoff/pending`.
 
 ## Use
 
-The project needs the SKY130 kit under `$PDK_ROOT` (sky130A), xschem, ngspice with XSPICE and d_cosim, Icarus Verilog, Tcl 8.6, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs the SKY130 kit under `$PDK_ROOT` (sky130A), xschem, ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, Netgen, KLayout, Tcl 8.6, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-Build the netlists and the counter image, then run the main job, the rail reconstruction at the typical corner:
+Build the netlists, the counter image and the core layout, then run the main job, the rail reconstruction at the typical corner:
 
 ```
 make
@@ -58,17 +73,21 @@ Run the tests of the project's measurement scripts:
 make test
 ```
 
-`bash .ci/run` builds everything from a clean tree, runs the tests and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+`bash .ci/run` builds everything from a clean tree, runs the tests and `signoff run` on each configuration in `signoff/` (`jelly_strobe.toml` for the whole circuit, `js_core.toml` for DRC, LVS and one row on each drawn leaf), and prints `signoff/pending`.
+
+`make crossings` runs the shortest bench of each block at six crossings of the supply, temperature and passive ranges, outside CI. Its figures are in `doc/crossings.rst`. `make layout-png` redraws the picture of the core, and needs ImageMagick's `convert`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells and their symbols |
+| `layout/` | the Magic script that draws the sampling core |
 | `spice/` | js_core and jelly_strobe, with their estimated wiring |
 | `rtl/` | the counter |
 | `benches/` | ngspice benches, one deck each |
 | `scripts/` | measurements run after the benches (sine fit, step bandwidth, test-mode check) |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing runs, outside CI |
 | `tests/` | tests of the measurement scripts, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review and design notes |
