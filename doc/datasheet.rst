@@ -173,9 +173,9 @@ Figures are from one ``signoff run`` of ``signoff/jelly_strobe.toml`` over
 its four corners, on the extracted core: the edge driver, switch, hold
 capacitor and buffer are their capacitance-only extractions, and the
 attenuators, mux and comparator are schematics with junction areas and
-estimated wire loads. The offset figures at ss_hot, ss_cold and ff_hot come
-from ``signoff sim signoff/jelly_strobe.toml offset --corner C --samples 30``
-after the offset bench's last change. A dash marks a corner at which the row
+estimated wire loads. The offset figures come from
+``signoff sim signoff/jelly_strobe.toml offset --corner C --samples 30`` at
+each corner after the offset bench's last change. A dash marks a corner at which the row
 is not stated. Noise is at 100 C at each corner named.
 
 .. list-table::

@@ -17,7 +17,7 @@ The leaf cells are xschem schematics in `xschem/`. The sampling core (`spice/js_
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/jelly_strobe.toml` over the four corners of the locked limits (tt, ss_hot, ss_cold, ff_hot), except the offset rows at the corners other than tt, which come from `signoff sim signoff/jelly_strobe.toml offset --corner C --samples 30` after the offset bench's last change. The view is the extracted core: the four drawn leaves (edge driver, switch, hold capacitor, buffer) are their capacitance-only Magic extractions, and the attenuators, mux and comparator are schematics with junction areas and estimated wire loads. The sign-off command labels these rows "schematic", because blocks that are not drawn take part. The real-number model is not built. The worst corner is named.
+Every figure below comes from one `signoff run signoff/jelly_strobe.toml` over the four corners of the locked limits (tt, ss_hot, ss_cold, ff_hot), except the offset rows, which come from `signoff sim signoff/jelly_strobe.toml offset --corner C --samples 30` at each corner after the offset bench's last change. The view is the extracted core: the four drawn leaves (edge driver, switch, hold capacitor, buffer) are their capacitance-only Magic extractions, and the attenuators, mux and comparator are schematics with junction areas and estimated wire loads. The sign-off command labels these rows "schematic", because blocks that are not drawn take part. The real-number model is not built. The worst corner is named.
 
 | Row | Limit | Worst figure | Corner | Bench |
 |---|---|---|---|---|
