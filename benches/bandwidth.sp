@@ -9,10 +9,10 @@ bandwidth: equivalent-time step response through the tester attenuator
 * the driver's delay. The strobe count sets the deck's length. 20 ps spacing
 * reads the bandwidth within 0.5 % of 10 ps spacing at tt. The step limit
 * stays at 20 ps, because 50 ps left a numerical drift of 0.07 mV across the
-* baseline at ss_cold on the extracted core. The first
-* quarter of the record, which checks the drift, lies ahead of the switch's
-* subthreshold foot, and the last 1.4 ns follow the edge, so the overshoot
-* can be read 1 ns after the peak. The step is 0.4 V, the largest the tester
+* baseline at ss_cold on the extracted core. The first quarter of the record,
+* which checks the drift, lies ahead of the switch's subthreshold foot, and
+* the last 1.4 ns follow the edge, so the overshoot can be read 1 ns after the
+* peak. The step is 0.4 V, the largest the tester
 * may apply.
 * Each pulse falls 3 ns after it rises, more than 5 ns ahead of the read, so
 * the feedthrough of its falling edge has settled on HOLD_OUT.

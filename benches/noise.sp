@@ -31,7 +31,7 @@ vtest test_src 0 0.9
 rtest test_src vtest 50
 
 * switch held closed, opened only to measure the hold node
-.param strobe_level={vdd} held_level=0.33
+.param strobe_level={vdd} held_level=0.4
 vstrobe strobe 0 {strobe_level}
 vclk cmp_clk 0 0
 vsel test_sel 0 0
@@ -45,7 +45,8 @@ iprobe_filter 0 xdut.xcore.xbuffer.pgate dc 0 ac 0
 iprobe_hold 0 xdut.hold dc 0 ac 0
 
 * The open switch leaves the hold node to its leakage, so a noiseless 10 Mohm
-* keeper holds it at the held level while its capacitance is measured.
+* keeper holds it at the held level while its capacitance is measured. It sits
+* at VBIAS before, so it draws no current from the island in the other runs.
 vkeep keep_src 0 {held_level}
 rkeep keep_src xdut.hold 10meg noisy=0
 
