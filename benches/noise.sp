@@ -10,10 +10,11 @@ noise: rail-referred noise per held sample, an estimate from .noise
 * buffer's own noise at HOLD_OUT adds to it.
 
 * The kit's res_xhigh_po body is a voltage-dependent resistor that .noise
-* treats as silent, so the thermal noise of the bias resistor and of the
-* mirror's gate filter is added from kT/C, over the whole band. Each
-* capacitance is measured with a current probe well above its corner, and the
-* filter's noise reaches HOLD_OUT at the measured gain from the mirror's gate.
+* treats as silent, so the thermal noise of the mirror's gate filter is added
+* from kT/C, over the whole band. Its capacitance is measured with a current
+* probe well above its corner, and its noise reaches HOLD_OUT at the measured
+* gain from the mirror's gate. The bias resistors are res_high_po, which
+* .noise counts, from 10 kHz up like every other device.
 
 * supplies and bench bias
 vdda vdda 0 {vdd}
@@ -111,11 +112,9 @@ let path_gain = $path_gain
 let buffer_gain = $path_gain / $hold_gain
 let hold_uv = $hold_uv
 let buffer_uv = sqrt(abs($out_uv^2 - (buffer_gain * hold_uv)^2))
-* add the silent resistors from kT/C
+* add the silent filter resistors from kT/C
 let kelvin = $temp + 273.15
-let island_uv = sqrt(boltz * kelvin / $island_c) * buffer_gain * 1e6
-let filter_uv = sqrt(boltz * kelvin / $filter_c) * $filter_gain * 1e6
-let resistor_uv = sqrt(island_uv^2 + filter_uv^2)
+let resistor_uv = sqrt(boltz * kelvin / $filter_c) * $filter_gain * 1e6
 let bias_resistor_uv = $bias_resistor_uv
 
 * take kT/C of the hold node where it exceeds the tracked noise

@@ -21,10 +21,10 @@ noise_compare: rail-referred noise of the compare readout, an estimate
 
 * The held sample carries the tracked noise of switch, mux and island, frozen
 * by the falling edge. It is taken as kT/C of the hold node where that exceeds
-* the tracked noise from .noise. The island term adds kT/C of the island for
-* the res_xhigh_po bias resistor, which .noise leaves silent. The mirror's
-* gate filter, silent as well, drives both current sources alike and cancels
-* in the difference.
+* the tracked noise from .noise. That kT/C holds the switch and mux alone, so
+* the island term adds kT/C of the island for the bias resistor. The mirror's
+* gate filter, silent in .noise, drives both current sources alike and
+* cancels in the difference.
 
 .param strobe_level={vdd} held_level=0.4 vref_level=0.42 edge=100p
 

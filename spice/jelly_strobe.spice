@@ -2,8 +2,11 @@
 
 .subckt jelly_strobe VDDA VSSA VRAIL VTEST VBIAS IBIAS TEST_SEL STROBE CMP_CLK VREF HOLD_OUT CMP_OUT
 
+* rail input resistor, matched to the tester's 50 ohm
+xrail_input VRAIL RAILIN js_rail_input
+
 * attenuators, rail and tester
-xatt_rail VRAIL DIVA VBIAS VSSA js_attenuator
+xatt_rail RAILIN DIVA VBIAS VSSA js_attenuator
 xatt_test VTEST DIVB VBIAS VSSA js_attenuator
 
 * test mux at the divided nodes
@@ -28,3 +31,8 @@ couts OUTS VSSA 8f
 coutr OUTR VSSA 8f
 cout CMP_OUT VSSA 5f
 .ends jelly_strobe_wires
+
+* rail input resistor, one square of poly
+.subckt js_rail_input IN OUT
+xr IN OUT sky130_fd_pr__res_generic_po W=5 L=5 mult=1
+.ends js_rail_input
