@@ -8,19 +8,21 @@ vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rclk clk_source clk 50
 cclk clk 0 10f
 
-* Reset released at 3 ns
+* Reset released at 3 ns, so the counter leaves reset on the falling edge at 20 ns
 vrst rst_source 0 pwl(0 0 3n 0 3.1n {vdd})
 rrst rst_source rst_n 50
 crst rst_n 0 10f
 
-* Start high over the falling edges at 40 ns and 50 ns, so the window opens at 40 ns
+* Start high over the falling edges at 40 ns and 50 ns
+* It passes two synchroniser flops, so the window opens at 60 ns and counts
+* the edges from 70 ns to 2620 ns.
 vstart start_source 0 pwl(0 0 33n 0 33.1n {vdd} 53n {vdd} 53.1n 0)
 rstart start_source start 50
 cstart start 0 10f
 
 * Decision high at every third falling edge, the first and last of the window among them
 * Change it just after a rising edge, as CMP_OUT does.
-vcmp cmp_source 0 pulse(0 {vdd} 15.5n 100p 100p 9.7n 30n)
+vcmp cmp_source 0 pulse(0 {vdd} 5.5n 100p 100p 9.7n 30n)
 rcmp cmp_source cmp 50
 ccmp cmp 0 10f
 
@@ -49,8 +51,8 @@ let half = v(supply)[0] / 2
 * Preset each measure, because a failed one keeps its old value.
 echo "cosim: counting the expected ones"
 let expected = 0
-let edge = 4
-while edge < 260
+let edge = 6
+while edge < 262
   let when = 10.05e-9 + edge * 10e-9
   let level = -1
   meas tran level find v(cmp) at=$&when

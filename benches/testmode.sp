@@ -42,10 +42,13 @@ xdut vdda vssa vrail vtest vbias ibias test_sel strobe cmp_clk vref hold_out cmp
 cload hold_out 0 1p
 
 * counter reset and start from the tester
+* The counter leaves reset on the second falling edge after 5 ns (16.5 ns).
+* Start rises at 20 ns and passes two synchroniser flops, so the window opens
+* on the falling edge at 47.6 ns and its last decision falls at 2.70 us.
 vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
 rrst rst_src rst_n 50
 crst rst_n 0 10f
-vstart start_src 0 pwl(0 0 40n 0 40.1n {vdd})
+vstart start_src 0 pwl(0 0 20n 0 20.1n {vdd})
 rstart start_src start 50
 cstart start 0 10f
 

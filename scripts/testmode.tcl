@@ -6,7 +6,11 @@ measure::enter_run_folder
 
 set window 256
 set margin 5e-3
-set start_time 40.1e-9
+set start_time 20.1e-9
+
+# The window opens on the third falling edge that sees start high, because
+# start passes two synchroniser flops before its edge is detected.
+set latency 3
 
 # Read the count window
 puts "testmode: reading the count window"
@@ -27,7 +31,7 @@ set half [expr {[measure::worst $column(clk) max] / 2.0}]
 set rises [measure::crossings $times $column(clk) $half rise]
 set falls [measure::crossings $times $column(clk) $half fall]
 set opened [lsearch -exact -real -sorted -bisect $falls $start_time]
-set counted [lrange $falls [expr {$opened + 2}] [expr {$opened + 1 + $window}]]
+set counted [lrange $falls [expr {$opened + $latency + 1}] [expr {$opened + $latency + $window}]]
 if {[llength $counted] != $window} {
     error "only [llength $counted] decisions after start"
 }

@@ -22,8 +22,9 @@ proc testmode_window {path trip previous miscount {drop ""}} {
         lappend decisions [expr {$judged - $vref > $trip}]
     }
 
-    # Count the 256 decisions after the first clock fall that sees start high
-    set opening [expr {int(ceil((40.1e-9 - 6.15e-9) / $period))}]
+    # Count the 256 decisions after the window opens, two clock falls after
+    # the first one that sees start high
+    set opening [expr {int(ceil((20.1e-9 - 6.15e-9) / $period)) + 2}]
     set tally 0
     foreach decision [lrange $decisions [expr {$opening + 1}] [expr {$opening + 256}]] {
         incr tally $decision
