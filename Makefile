@@ -39,3 +39,6 @@ symbols:
 	tclsh xschem/symbol.tcl js_edge_driver IN:in OUT:out VDDA:inout VSSA:inout
 
 include mk/crossings.mk
+include mk/flow.mk
+include mk/plots.mk
+include mk/model_records.mk

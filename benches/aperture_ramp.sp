@@ -1,11 +1,12 @@
 aperture_ramp sampling bandwidth with a linear gate ramp
 
-* A, B and V_th follow the aperture bench. The formula is evaluated with
-* tau2 = (V_B - V_A)/slope and tau1 = (50 ohm + R_on at full drive) times
-* the hold-node capacitance. The sin(x)/x argument w tau2 and the B of
-* equation (2) are printed beside the chosen pairing for comparison.
-* The 1 V/ns ramp makes tau2 dominate so the two sinc arguments separate.
-* The 5 V/ns ramp is close to the driver's edge, where tau1 dominates.
+* A, B and V_th follow the aperture bench, and tau2 = (V_B - V_A)/slope.
+* The deck samples a sine through 50 ohm at 16 phases for each ramp slope and
+* writes the R_on sweep, the hold-node capacitance and the simulated -3 dB
+* points. The post script evaluates the aperture formula with the tau1 that
+* the R_on sweep gives under the same ramp, and prints its error.
+* The 1 V/ns ramp makes tau2 dominate. The 5 V/ns ramp is close to the
+* driver's edge, where tau1 dominates.
 
 .param vhold=0.42 vds=0.01 slope=1e9
 
@@ -41,18 +42,12 @@ let vfull = 0
 let n = 0
 let k = 0
 let kmax = 1
-let kmin = 1
 let kb = 0
 let vth = 0
-let vthgs = 0
-let ra = 0
-let c2 = 0
 let vb = 0
-let vbeq = 0
 let d1 = 0
 let d2 = 0
 let ron_on = 0
-let wl = 40/0.15
 let vhold = 0
 let vds = 0
 let ceff = 0
@@ -74,11 +69,6 @@ let amp = vector(8)
 let fr = vector(8)
 let gain = vector(8)
 let f3sim = vector(2)
-let f3full = vector(2)
-let f3half = vector(2)
-let f3full2 = vector(2)
-let ff = 1e7 + 1e7*vector(3000)
-let hh = vector(3000)
 let si = 0
 let j = 0
 let f = 0
@@ -89,11 +79,8 @@ let sk = 0
 let sl = 0
 let tr = 0
 let tpv = 0
-let tau2 = 0
 let res = 0
-let arg = 0
 let slice = 0
-let slice_eq2 = 0
 let tau1ps = 0
 let gj = 0
 
@@ -105,7 +92,6 @@ let vds = v(sd)[0] - v(ss)[0]
 let cond = abs(i(vdrain))/vds
 let rsw = 1/cond
 let gm = deriv(cond)
-let dlr = deriv(log10(rsw))
 let vfull = v(vdda)[0]
 let n = length(vg)
 meas dc ronm find rsw at=$&vfull
@@ -120,17 +106,6 @@ while k < n - 1
   let k = k + 1
 end
 let vth = vg[kmax] - cond[kmax]/gm[kmax] - vds/2
-let vthgs = vth - vhold
-
-* Find A from the steepest subthreshold slope
-let k = 1
-while vg[k] < vth
-  if dlr[k] < dlr[kmin]
-    let kmin = k
-  end
-  let k = k + 1
-end
-let ra = 10^(log10(rsw[kmin]) + dlr[kmin]*(vth - vg[kmin]))
 
 * Find B where R_on is twice its full-drive value
 let d = rsw - 2*ron_on
@@ -150,28 +125,6 @@ end
 let d1 = d[kb-1]
 let d2 = d[kb]
 let vb = vg[kb-1] + (vg[kb] - vg[kb-1])*d1/(d1 - d2)
-
-* Find the B of equation (2) for comparison
-let c2 = 9e-8*wl*vthgs
-let d = rsw - ((ra - c2)*exp((vg - vhold)/vthgs - 1) + c2)
-let kb = 0
-let k = 1
-while k < n
-  if vg[k] > vth
-    if d[k] <= 0
-      let kb = k
-      break
-    end
-  end
-  let k = k + 1
-end
-if kb = 0
-  echo "error: no B of equation (2) below the sweep end"
-  quit 1
-end
-let d1 = d[kb-1]
-let d2 = d[kb]
-let vbeq = vg[kb-1] + (vg[kb] - vg[kb-1])*d1/(d1 - d2)
 
 * Measure the hold-node capacitance with the switch open
 ac lin 1 1e9 1e9
@@ -226,82 +179,39 @@ while si < 2
   end
   let f3sim[si] = res
 
-  * Evaluate the formula for B with both sinc arguments, then for B of equation (2)
-  let kb = 0
-  while kb < 3
-    let tau2 = (vb - vth)/sl
-    let arg = 2*pi*ff*tau2
-    if kb = 1
-      let arg = pi*ff*tau2
-    end
-    if kb = 2
-      let tau2 = (vbeq - vth)/sl
-      let arg = 2*pi*ff*tau2
-    end
-    let hh = abs(sin(arg)/arg)/sqrt((sin(arg)/arg)^2 + (2*pi*ff*tau1)^2)
-    let k = 0
-    let res = 0
-    while k < 3000
-      if hh[k] < 0.70711
-        let res = ff[k]
-        break
-      end
-      let k = k + 1
-    end
-    if kb = 0
-      let f3full[si] = res
-    end
-    if kb = 1
-      let f3half[si] = res
-    end
-    if kb = 2
-      let f3full2[si] = res
-    end
-    let kb = kb + 1
-  end
   let si = si + 1
 end
 
 * Check that every bandwidth was found
-let k = 0
-while k < 2
-  if f3sim[k] = 0 | f3full[k] = 0 | f3half[k] = 0 | f3full2[k] = 0
-    echo "error: a -3 dB point lies outside the frequencies tried"
-    quit 1
-  end
-  let k = k + 1
+if f3sim[0] = 0 | f3sim[1] = 0
+  echo "error: a -3 dB point lies outside the frequencies tried"
+  quit 1
 end
 
+* Write the sweep and the figures for the formula
+* The summary goes in a plot of its own, whose scale is its index.
+set wr_singlescale
+setplot new
+let summary = vector(7)
+let summary[0] = vfull
+let summary[1] = vth
+let summary[2] = vb
+let summary[3] = ceff
+let summary[4] = rsource
+let summary[5] = f3sim[0]
+let summary[6] = f3sim[1]
+wrdata summary.dat summary
+setplot dc1
+wrdata ron.dat rsw
+
 * Report
-let sim_slow = f3sim[0]/1e9
-let formula_slow = f3full[0]/1e9
-let error_slow = 100*(f3full[0] - f3sim[0])/f3sim[0]
-let half_slow = f3half[0]/1e9
-let eq2_slow = f3full2[0]/1e9
-let sim_fast = f3sim[1]/1e9
-let formula_fast = f3full[1]/1e9
-let error_fast = 100*(f3full[1] - f3sim[1])/f3sim[1]
-let half_fast = f3half[1]/1e9
-let eq2_fast = f3full2[1]/1e9
 let slice = vb - vth
-let slice_eq2 = vbeq - vth
 let tau1ps = tau1*1e12
+let sim_slow = f3sim[0]/1e9
+let sim_fast = f3sim[1]/1e9
 echo "slice_v = $&slice"
-echo "slice_eq2_v = $&slice_eq2"
-echo "tau1_ps = $&tau1ps"
+echo "tau1_full_ps = $&tau1ps"
 echo "f3db_sim_ghz = $&sim_slow"
-echo "f3db_formula_ghz = $&formula_slow"
-let error_slow_size = abs(error_slow)
-let error_fast_size = abs(error_fast)
-echo "signed_error_pct = $&error_slow"
-echo "error_pct = $&error_slow_size"
-echo "f3db_formula_half_ghz = $&half_slow"
-echo "f3db_formula_eq2_ghz = $&eq2_slow"
 echo "f3db_sim_fast_ghz = $&sim_fast"
-echo "f3db_formula_fast_ghz = $&formula_fast"
-echo "signed_error_fast_pct = $&error_fast"
-echo "error_fast_pct = $&error_fast_size"
-echo "f3db_formula_half_fast_ghz = $&half_fast"
-echo "f3db_formula_eq2_fast_ghz = $&eq2_fast"
 .endc
 .end

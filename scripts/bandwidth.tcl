@@ -2,6 +2,12 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
+# Take the overshoot too, unless the record is too short for it
+if {$argv ni {{} f3db-only}} {
+    error "bandwidth: unknown arguments $argv, expected none or f3db-only"
+}
+set with_overshoot [expr {$argv ne "f3db-only"}]
+
 measure::enter_run_folder
 
 # Read strobe, tester source and held output
@@ -101,8 +107,22 @@ lassign [measure::detrend $before $baseline $zeros [expr {1e-4 / $scale}]] flat 
 puts [format "bandwidth: baseline drift %.4f mV over the record" [expr {$drift * $scale * 1e3}]]
 
 set f3db [measure::step_bandwidth $uniform $response]
-set overshoot [measure::step_overshoot $uniform $response 1e-9]
 set swing [expr {[measure::worst $response max] - [measure::worst $response min]}]
 puts [format "step_mv = %.3f" [expr {$swing * 1e3}]]
 puts [format "f3db_ghz = %.4f" [expr {$f3db / 1e9}]]
-puts [format "overshoot = %.4f" $overshoot]
+
+# Take the delay from the STROBE fall to the step's midpoint
+set first [lindex $response 0]
+set middle [expr {$first + 0.5 * ([lindex $response end] - $first)}]
+set direction [expr {[lindex $response end] > $first ? "rise" : "fall"}]
+set halfway [lindex [measure::crossings $uniform $response $middle $direction] 0]
+if {$halfway eq {}} {
+    error "bandwidth: the step never crosses its midpoint"
+}
+puts [format "delay_ps = %.1f" [expr {-$halfway * 1e12}]]
+if {$with_overshoot} {
+    set overshoot [measure::step_overshoot $uniform $response 1e-9]
+    puts [format "overshoot = %.4f" $overshoot]
+} else {
+    puts "bandwidth: overshoot not taken, the record ends within 1 ns of the step"
+}
