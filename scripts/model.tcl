@@ -355,10 +355,12 @@ set parameters [dict create \
     TAU_SOURCE_RAIL $tau_source_rail \
     TAU1 $tau1 TAU1_RAIL $tau1_rail TAU2 $tau2 APERTURE_DELAY $delay PEDESTAL $pedestal_v \
     DROOP_RATE $droop_v_per_s BUFFER_GAIN $buffer_gain BUFFER_SHIFT $buffer_shift_v]
+# Write the parameters, and the corner's supply for the benches around the model
 set channel [open [file join $folder model_parameters.txt] w]
 dict for {name value} $parameters {
     puts $channel [format "%-15s %.6g" $name $value]
 }
+puts $channel [format "%-15s %.6g" VDD $vdd]
 close $channel
 puts "model: tau1 [format %.1f [expr {$tau1 * 1e12}]] ps, tau2 [format %.1f [expr {$tau2 * 1e12}]] ps,\
     source pole [format %.1f [expr {$tau_source * 1e12}]] ps, aperture delay [format %.0f [expr {$delay * 1e12}]] ps"
