@@ -72,29 +72,28 @@ its layouts. It is not in ``signoff/``, so CI never runs it. Run it with:
 The target builds the netlists and the counter image, then runs
 ``signoff run crossings/crossings.toml -j 2``, which keeps the run to two
 ngspice processes at a time. It is not part of ``all`` or ``test``. The run
-below took 7 min 28 s on two cores (about 15 core-minutes, 448 s in the spec
-check). You find the figures of every crossing in
-``build/signoff/crossings/spec/values.csv``, and each run's deck and log in the
-same folder.
+recorded below ended in SIGNOFF PASS and took 7 min 13 s on two cores
+(about 14 core-minutes, 433 s in the spec check). You find the figures of
+every crossing in ``build/signoff/crossings/spec/values.csv``, and each run's
+deck and log in the same folder.
 
 The droop bench lists ``droop_mv`` as printed in its own unit. The figure is
 30 to 50 times below its limit at these crossings, and without that entry the
 run takes it for a value that lacks its unit prefix and fails the row.
 
-The run ends in SIGNOFF FAIL while a row misses, and ``make`` then exits with
-an error. The misses stand in ``signoff/pending`` under keys that start with
-``crossing_``, and those rows do not turn the verdict into SIGNOFF OPEN.
+A row that misses ends the run in SIGNOFF FAIL, and ``make`` then exits with
+an error. A miss is recorded in ``signoff/pending`` under a key that starts
+with ``crossing_``, and such rows do not turn the verdict into SIGNOFF OPEN.
 
 Every figure is on the schematic view. The leaf cells are the xschem
 schematics as transistors, the top level carries its estimated wiring, and
 the core carries only the routes that its drawn layout places between the
 leaves (1 fF on HOLD, 0.6 fF on GATE). No leaf is extracted here.
 
-The bandwidth figures come from the bandwidth deck as it stood then, with a
-50 ps step limit. The deck now keeps a 20 ps limit, which read 0.6 % lower at
-tt on the extracted core, and was not rerun at the crossings. The
-comparator figures come from a later run of that bench alone, after the
-comparator's input pair changed.
+Every figure below comes from the single run described above. That run
+covers the 50 ohm rail input resistor, the attenuator's res_high_po bias
+resistors, the counter's start and reset synchronisers and the bandwidth
+deck's 20 ps step limit.
 
 Rows
 ----
@@ -114,8 +113,8 @@ crossings than their sign-off corners:
 
 The bandwidth bench runs twice at each crossing. ``bandwidth_rail`` and
 ``bandwidth_rail_overshoot`` come from the run with ``rail = 1``, a step from a
-1 ohm rail through the rail attenuator. The other bandwidth rows come from
-the tester step through 50 ohm.
+1 ohm rail through the 50 ohm rail input resistor and the rail attenuator.
+The other bandwidth rows come from the tester step through 50 ohm.
 
 Results
 -------
@@ -137,12 +136,12 @@ Attenuator (attenuator bench)
      - Result
    * - highpass_corner
      - at most 100 kHz
-     - 36.3
-     - 48.5
-     - 28.3
-     - 28.3
-     - 48.2
-     - 48.3
+     - 37.9
+     - 44.7
+     - 27.9
+     - 26.4
+     - 47.5
+     - 50.2
      - met
    * - hold_level
      - at most 0.5 V
@@ -155,21 +154,21 @@ Attenuator (attenuator bench)
      - met
    * - attenuator_ratio
      - 3.88 to 4.12
-     - 3.999
-     - 4.009
-     - 3.965
-     - 3.965
-     - 4.028
-     - 4.026
+     - 4.005
+     - 4.012
+     - 3.970
+     - 3.970
+     - 4.032
+     - 4.031
      - met
    * - attenuator_sweep
      - at most 10 %
-     - 8.48
-     - 8.59
-     - 8.36
-     - 8.36
-     - 8.62
+     - 8.47
+     - 8.58
+     - 8.35
+     - 8.35
      - 8.61
+     - 8.59
      - met
 
 Test mux (bandwidth bench)
@@ -191,7 +190,7 @@ Test mux (bandwidth bench)
      - at least 1 GHz
      - 2.09
      - 2.44
-     - 2.33
+     - 2.32
      - 1.92
      - 2.24
      - 2.37
@@ -207,31 +206,52 @@ Test mux (bandwidth bench)
      - met
    * - bandwidth_overshoot
      - at most 1.02
-     - 0.9928
-     - 1.0001
-     - 0.9859
-     - 0.9904
+     - 0.9930
+     - 1.0017
+     - 0.9872
+     - 0.9910
      - 0.9987
-     - 0.9924
+     - 0.9928
      - met
    * - bandwidth_rail
      - at least 1 GHz
-     - 4.64
-     - 5.08
-     - 7.60
-     - 4.17
-     - 4.27
-     - 5.10
+     - 2.32
+     - 2.75
+     - 2.18
+     - 1.78
+     - 2.53
+     - 2.84
      - met
    * - bandwidth_rail_overshoot
      - at most 1.02
-     - 1.0122
-     - 1.0242 (missed)
-     - 1.0225 (missed)
-     - 1.0147
-     - 1.0193
-     - 1.0148
-     - missed at ff_hot_low_supply and ff_cold_rc_high
+     - 0.9960
+     - 1.0072
+     - 0.9870
+     - 0.9820
+     - 1.0043
+     - 1.0002
+     - met
+   * - delay_ps, tester step
+     - not judged
+     - 202
+     - 150
+     - 116
+     - 132
+     - 199
+     - 210
+     - printed
+   * - delay_ps, rail step
+     - not judged
+     - 207
+     - 157
+     - 113
+     - 127
+     - 207
+     - 221
+     - printed
+
+The post script also prints ``delay_ps``, the time from the STROBE fall to
+the midpoint of the equivalent-time step, in ps. No row judges it.
 
 Sampling switch and edge driver (aperture bench)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -278,7 +298,7 @@ Hold capacitor (droop bench)
      - 0.040
      - 0.062
      - 0.047
-     - 0.043
+     - 0.042
      - 0.052
      - 0.049
      - met
@@ -334,27 +354,27 @@ Comparator (comparator bench)
      - Result
    * - comparator_delay
      - at most 1.5 ns
-     - 0.803
+     - 0.804
      - 0.830
      - 0.522
-     - 0.798
-     - 0.877
-     - 0.809
+     - 0.797
+     - 0.876
+     - 0.806
      - met
    * - comparator_delay_small
      - at most 1.5 ns
-     - 0.961
-     - 0.892
-     - 0.551
-     - 0.836
-     - 0.972
-     - 0.961
+     - 0.975
+     - 0.902
+     - 0.560
+     - 0.830
+     - 0.971
+     - 0.960
      - met
 
-These figures come from the comparator with its lvt input pair and W 2 tail,
-each from ``signoff sim crossings/crossings.toml comparator --corner NAME``.
-The first run, with a standard-threshold pair and a W 1 tail, missed at both
-ff crossings at 100 C, as described below.
+These figures come from the comparator with its lvt input pair and W 2 tail.
+A standard-threshold pair with a W 1 tail decided late at both ff crossings
+at 100 C. There the follower pair sits only a little above the held level,
+so the StrongARM input pair had little overdrive.
 
 Counter (cosim bench)
 ~~~~~~~~~~~~~~~~~~~~~
@@ -393,40 +413,32 @@ Counter (cosim bench)
 Misses
 ------
 
-Comparator delay at fast and hot (mended)
-   In the first run, at both ff crossings at 100 C, the comparator decided
-   correctly but late (1.78 and 1.66 ns for 1 mV, 1.91 and 1.78 ns for
-   0.1 mV). The cause was the input common mode that the follower pair sets.
-   At ff and 100 C the lvt followers sit only about 0.32 V above the 0.33 V
-   held level, so OUTS and OUTR were at 0.645 V (0.83 V at ss_hot_rc_low and
-   0.98 V at ss_cold_typical), and the StrongARM input pair had little
-   overdrive. The supply did not matter: at ff_hot_low_supply the 1 mV delay
-   was 1.78, 1.77 and 1.80 ns at 1.62, 1.80 and 1.98 V. The 1.98 V case is
-   the ff_hot sign-off corner, which missed in the same way (1.79 ns). The
-   input pair is now nfet_01v8_lvt and the tail W 2, and the slowest crossing
-   decides 0.1 mV in 0.97 ns.
+No row missed. Every row is met at every crossing where it is held.
 
-Rail-step overshoot at the fast crossings
-   The rail step's peak over its value 1 ns later reads 1.0242 at
-   ff_hot_low_supply and 1.0225 at ff_cold_rc_high. This is the shelf that the
-   sign-off shows at tt and ff_hot. From the 1 ohm rail the hold node settles
-   in tens of picoseconds while OUTS still lags, and after the switch opens
-   the follower pushes charge through its gate capacitance onto the hold
-   node. The test path is slowed by the tester's 50 ohm and meets its row at
-   every crossing.
+The rail-step overshoot row had missed at ff_hot_low_supply and
+ff_cold_rc_high while the rail drove its attenuator directly. From the 1 ohm
+rail the hold node settled well ahead of OUTS, and after the switch opened
+the follower pushed charge through its gate capacitance onto the hold node.
+The rail now enters through a 50 ohm res_generic_po resistor (js_rail_input),
+which gives the rail path the same source pole as the tester path. The rail
+step's peak over its value 1 ns later now reads 1.0072 at ff_hot_low_supply
+and 0.9870 at ff_cold_rc_high. The resistor also brings the rail path's
+bandwidth down to that of the tester path, and its lowest figure is 1.78 GHz
+at ff_hot_rc_high.
 
-Every other row is met at every crossing where it is held. The closest
-margins are the buffer gain at ff_hot_low_supply (0.908 against 0.9) and the
-slow-crossing bandwidth stretch at ss_cold_typical (2.09 GHz against 2 GHz).
+The closest margins are the buffer gain at ff_hot_low_supply (0.908 against
+0.9), the rail-step overshoot at the same crossing (1.0072 against 1.02) and
+the slow-crossing bandwidth stretch at ss_cold_typical (2.09 GHz against
+2 GHz).
 
 What was not run
 ----------------
 
-- The extracted core. One run was tried with the drawn switch, driver, hold
+- The extracted core. An earlier attempt put the drawn switch, driver, hold
   capacitor and buffer in place of their schematics. The buffer bench found
   no device at the paths that it probes (``xdut.xm2``), because extraction
   renumbers the devices, and the bandwidth measurement stopped on its
-  residual-slope check at 7 of its 12 runs, so its figures are not recorded
+  residual-slope check at most of its runs, so no extracted figure is recorded
   here.
 - Mismatch. No row here has samples.
 - The longer benches (reconstruct, noise, offset, power, power-up, test mode)

@@ -3,8 +3,8 @@ jelly-strobe datasheet
 
 jelly-strobe samples the 1.8 V supply rail of a SKY130 processor tile in
 equivalent time. You strobe it at an offset rate against a repetitive event,
-and each falling STROBE edge takes one sample of the rail through a 4:1
-capacitive attenuator. You read the held sample either as a voltage on
+and each falling STROBE edge takes one sample of the rail through a 50 ohm
+input resistor and a 4:1 capacitive attenuator. You read the held sample either as a voltage on
 HOLD_OUT or as a comparator decision against VREF. In test mode the production
 tester drives a second, matched attenuator from the VTEST pin and counts
 comparator decisions over 256 strobes.
@@ -72,7 +72,7 @@ Ports
    * - VRAIL
      - input
      - the 1.8 V rail
-     - sampled tile rail, on the rail attenuator
+     - sampled tile rail, through a 50 ohm poly resistor to the rail attenuator
    * - VTEST
      - input
      - 0.4 V step at most
@@ -112,9 +112,12 @@ Ports
 
 The counter js_counter runs on the tile's logic supply. Its ports are clk
 (CMP_CLK), rst_n, start, cmp (CMP_OUT), ones[8:0] and done. It takes decisions
-on the falling edge of CMP_CLK. A window opens on the first falling edge that
-sees start high after low, and the next 256 falling edges are counted. Then
-done rises and ones holds until the next start.
+on the falling edge of CMP_CLK. start and the release of rst_n may come at
+any phase of CMP_CLK, because each passes two falling-edge flops before it
+acts. A window opens on the third falling edge that sees start high after
+low, and the next 256 falling edges are counted. Then done rises and ones
+holds until the next start. rst_n clears ones and done at once, and the
+counter acts again from the third falling edge after rst_n rises.
 
 Operation
 ---------
@@ -123,21 +126,30 @@ The divided node, the mux node and the hold node form one floating island.
 Its charge is conserved from strobe to strobe, so each sample is the rail at
 the sampling instant times a flat gain of 1/4, with no memory of the previous
 sample. The bias resistors restore the island's charge with
-tau_b = 1/(2 pi f_highpass), about 4.4 us at tt and 5.7 us at the slow
-corners.
+tau_b = 1/(2 pi f_highpass), about 4.4 us at tt and 5.4 to 5.7 us at the
+slow corners.
 
 After power-up, wait 50 us with the strobes running before you measure. The
-mirror's gate filter sets this wait. At ss_cold the supply current, which the
-mirror sets, comes within 1 % of its settled value after 38 us and the held
-level within 0.5 mV after 35 us (``powerup`` bench, extracted core). After a change of TEST_SEL or a restart of the strobes,
-wait 5 tau_b (29 us at the slow corners). A TEST_SEL change moves the held
+mirror's gate filter sets this wait. At 50 us the supply current, which the
+mirror sets, lies within 0.12 % of its settled value and the held level
+within 0.06 mV at ss_cold, the slowest corner (``powerup`` bench, extracted
+core). After a change of TEST_SEL or a restart of the strobes, wait 5 tau_b
+(29 us at the slow corners). A TEST_SEL change moves the held
 level by about 6 mV at tt, which then decays with tau_b (``testmode_switch``
 bench).
 
-The held sample sits about 70 mV below the tracked level, because the switch's
-channel charge and gate overlap land on the hold capacitor when it opens. This
-pedestal is nearly constant, and you remove it together with the offset by
-subtracting a record taken with a quiet input and identical strobes.
+The held sample sits 50 to 77 mV below the tracked level (62 mV at tt,
+``model`` bench), because the switch's channel charge and gate overlap land
+on the hold capacitor when it opens. This pedestal is nearly constant, and
+you remove it together with the offset by subtracting a record taken with a
+quiet input and identical strobes.
+
+The main job is to reconstruct a rail waveform. With a 20 mV sine of
+250 MHz on the rail and 100 offset-rate strobes a period, the held samples
+trace the sine at 0.962 of the 1 MHz path gain at tt (``reconstruct`` bench,
+extracted core).
+
+.. image:: reconstruct.png
 
 The two readouts are exclusive.
 
@@ -150,6 +162,112 @@ The two readouts are exclusive.
   the next STROBE rise. With CMP_CLK high for 4 ns at 100 MHz, this allows a
   STROBE high time of at most 4.5 ns. The decision is valid 1.5 ns after the
   CMP_CLK rise at the slow corners and holds through the reset phase.
+
+Sampling instant and transfer
+-----------------------------
+
+The switch does not open at one instant. As its gate falls, its on-resistance
+rises, and the hold node follows its input ever more slowly until it can no
+longer follow. The held sample is therefore a weighted mean of the input over
+a short window, and its transfer from the input pin is
+
+   H(f) = sinc(w tau2) / (sinc(w tau2) + j w tau1) / (1 + j w tau_s)
+
+with w = 2 pi f and sinc(x) = sin(x)/x. tau2 is the effective aperture, the
+gate's fall through the slice from B, where R_on is twice its full-drive
+value, down to A on the threshold. tau1 is the tracking time constant of the
+mux and switch into the hold node, as the switch's rising R_on under the
+gate's own fall sets it. Each instant of the input is weighed by
+g(t) exp(-integral of g from t on), with g = 1/((R_mux + R_on) C_hold), and
+tau1 puts the formula's -3 dB point where that weighing puts it. tau_s is the
+source pole of 50 ohm (the tester's on VTEST, the rail input resistor on
+VRAIL) with C1 in series with the rest of the island. The rail and the tester
+path therefore have nearly the same transfer, apart from the poly resistor's
+spread over the corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - tau1, tester path
+     - 25.3 ps
+     - 47.8 ps
+     - 38.3 ps
+     - 22.8 ps
+   * - tau2, slice from B to A
+     - 12.8 ps
+     - 15.5 ps
+     - 12.4 ps
+     - 13.3 ps
+   * - tau_s, tester path
+     - 57.2 ps
+     - 64.5 ps
+     - 64.5 ps
+     - 50.3 ps
+   * - tau_s, rail path
+     - 55.8 ps
+     - 78.0 ps
+     - 71.2 ps
+     - 45.6 ps
+   * - Aperture delay
+     - 233 ps
+     - 285 ps
+     - 303 ps
+     - 196 ps
+   * - Step delay, transistors
+     - 191 ps
+     - 236 ps
+     - 253 ps
+     - 159 ps
+   * - Step delay, model
+     - 191 ps
+     - 240 ps
+     - 256 ps
+     - 158 ps
+   * - -3 dB bandwidth, transistors, short step
+     - 2.42 GHz
+     - 1.78 GHz
+     - 1.89 GHz
+     - 2.80 GHz
+   * - -3 dB bandwidth, model
+     - 2.35 GHz
+     - 1.79 GHz
+     - 1.94 GHz
+     - 2.64 GHz
+   * - Model against transistors
+     - -3.1 %
+     - +0.8 %
+     - +2.5 %
+     - -5.9 %
+
+Every figure in this table is from the ``model`` bench of the sign-off run
+named under Characteristics, on the extracted core. Its transistor step is the bandwidth bench's with
+64 strobes instead of 116, and reads 0.3 to 0.7 % above the ``bandwidth``
+bench at each corner. The rail path's own step delay (``bandwidth`` bench,
+rail = 1) is 194, 231, 252 and 164 ps.
+
+The aperture delay is the time from the STROBE fall (50 %) to the centroid of
+the switch's weighing, from the block runs. The step delay is the time from
+the STROBE fall to the instant at which a step at the input pin reaches half
+its height in the held sample, from the transistor step, so it counts the
+source pole too. A sample taken by a STROBE fall at t holds the input at about
+t plus the step delay. Align your strobes with it.
+
+.. image:: step.png
+
+.. image:: transfer.png
+
+.. image:: ron.png
+
+The R_on plot marks the slice from A to B at each corner. The edge driver
+takes the gate through it in 12 to 16 ps, so tau2 stays a small part of the
+transfer, and tau_s and tau1 set the bandwidth. The ``aperture_ramp`` bench
+checks the formula with tau1 found this way against a switch driven by a
+linear gate ramp, at 1 V/ns and at 5 V/ns.
 
 Test mode
 ---------
@@ -166,17 +284,191 @@ systematic offset of 4 to 14 mV over the corners, mostly from the comparator's k
 onto the floating hold node (``testmode`` bench, trip_offset_mv). Calibration
 removes it. The spread over mismatch is the offset row below.
 
+Real-number model
+-----------------
+
+``rtl/js_sampler_model.sv`` is a real-number SystemVerilog model of the
+sampling path for mixed-signal simulation. It runs in any simulator that
+takes real ports (Icarus Verilog 13 with ``-g2012`` is used here), on a fixed
+internal step, and you set its parameters from the corner you simulate. The
+model follows the equations of the transfer above. Each divided node follows
+its input through its source pole and sits at a flat gain about the island's
+rest level, which the bias resistors restore with TAU_BIAS. While STROBE is
+high the hold node tracks the selected node with tau1. The held value is the
+mean of the tracked level over 2 tau2 about the sampling instant, plus the
+pedestal, and it droops at DROOP_RATE until the next strobe. The comparator
+decides on the rising CMP_CLK and keeps its decision while CMP_CLK is low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Function
+   * - vrail
+     - input real, V
+     - rail at the VRAIL pin
+   * - vtest
+     - input real, V
+     - tester's open-circuit voltage, before its 50 ohm
+   * - test_sel
+     - input logic
+     - TEST_SEL
+   * - strobe
+     - input logic
+     - STROBE, sample on the falling edge
+   * - cmp_clk
+     - input logic
+     - CMP_CLK
+   * - vref
+     - input real, V
+     - VREF
+   * - hold
+     - output real, V
+     - hold node
+   * - hold_out
+     - output real, V
+     - HOLD_OUT
+   * - cmp_out
+     - output logic
+     - CMP_OUT
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Meaning
+     - From
+   * - GAIN
+     - 
+     - hold node over the input pin, switch closed
+     - AC gain of the whole path at 10 MHz
+   * - ISLAND_LEVEL
+     - V
+     - rest level of the divided nodes, VBIAS
+     - bench bias
+   * - TAU_BIAS
+     - s
+     - bias resistor times the island capacitance
+     - AC of the attenuator at 1 kHz and 1 GHz
+   * - TAU_SOURCE
+     - s
+     - tester's 50 ohm times C1 in series with the rest of the island
+     - AC of the attenuator and the hold node
+   * - TAU_SOURCE_RAIL
+     - s
+     - the rail input resistor times the same capacitance
+     - DC of the resistor, AC as above
+   * - TAU1, TAU1_RAIL
+     - s
+     - tracking time constant of the tester path and the rail path
+     - R_on sweep, mux R_on, hold-node capacitance and gate fall
+   * - TAU2
+     - s
+     - effective aperture, the gate's fall from B to A
+     - gate fall of the edge driver on the drawn core
+   * - APERTURE_DELAY
+     - s
+     - STROBE fall (50 %) to the effective sampling instant
+     - the same weighing as tau1
+   * - PEDESTAL
+     - V
+     - held sample minus tracked level
+     - gate fall transient
+   * - DROOP_RATE
+     - V/s
+     - mean slope of the held sample over 40 ns, from 2 ns after the fall
+     - gate fall transient
+   * - BUFFER_GAIN, BUFFER_SHIFT
+     - , V
+     - HOLD_OUT = BUFFER_GAIN hold + BUFFER_SHIFT
+     - operating points of the core at two hold levels
+   * - OFFSET
+     - V
+     - comparator-path trip point above VREF at the hold node
+     - set by you, from the offset rows and test-mode calibration
+   * - STEP
+     - s
+     - internal time step, 1 ps by default
+     - 
+
+The ``model`` bench of the sign-off configuration simulates the blocks at
+each corner, writes these parameters to ``model_parameters.txt`` in its run
+folder, and runs the model and the transistors through the same
+equivalent-time step. The model leaves out what its equations do not hold:
+the follower's settling after the switch opens, the comparator's kickback,
+noise, mismatch, and the memory of a hold node that did not settle while
+STROBE was high. Records too long for CI, the test-mode offset calibration
+and a 10 us hold, run on the model and are kept in Model long records.
+
+Counter implementation
+----------------------
+
+js_counter is synthesisable SystemVerilog (``rtl/js_counter.sv``). The
+``counter_flow`` bench takes it through the kit's stock OpenROAD flow on
+sky130_fd_sc_hd with a 100 MHz clock on clk, timed at the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 %
+derate. start and rst_n are false paths into their first synchroniser flops.
+cmp is constrained to arrive 2 ns after the clock's rising edge, and the
+outputs to be taken within 2 ns of the deciding edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Where
+   * - Worst setup slack
+     - 0.486 ns
+     - slow, cmp to ones[8]
+   * - Worst hold slack
+     - 0.140 ns
+     - fast, reset synchroniser to a reset pin
+   * - Detailed-routing violations
+     - 0
+     -
+   * - Cells
+     - 96, 24 of them flops
+     -
+   * - Area
+     - 1265 um2 at 51 % utilisation
+     -
+
+The slacks and violations are from the ``counter_flow`` bench of the
+sign-off run. The cell count and area are from the flow's own reports of a
+run of the same bench.
+
+The ``counter_bench`` bench runs two Icarus testbenches. The first places the
+real-number model in compare mode, samples quiet levels, rail sines and a
+tester level, drives start and the release of rst_n at random phases against
+CMP_CLK from a fixed seed, and predicts ones and done from the model's own
+held samples. The second resets the counter 40 times at chosen phases and
+counts any unknown or high-impedance bit on ones or done.
+
+Layout
+------
+
+The sampling core is drawn in Magic from the kit's device generators. The
+followers and their current sources are split and interleaved with dummies
+in their own wells, and every device on a fast gate is fingered. The edge
+driver, switch, hold capacitor and buffer pass DRC in KLayout and Magic and
+match their schematics in LVS (``signoff/js_core.toml``).
+
+.. image:: js_core.png
+
 Characteristics
 ---------------
 
 Figures are from one ``signoff run`` of ``signoff/jelly_strobe.toml`` over
-its four corners, on the extracted core: the edge driver, switch, hold
-capacitor and buffer are their capacitance-only extractions, and the
-attenuators, mux and comparator are schematics with junction areas and
-estimated wire loads. The offset figures come from
-``signoff sim signoff/jelly_strobe.toml offset --corner C --samples 30`` at
-each corner after the offset bench's last change. A dash marks a corner at which the row
-is not stated. Noise is at 100 C at each corner named.
+its four corners, which ended in SIGNOFF PASS. The view is the extracted
+core: the edge driver, switch, hold capacitor and buffer are their
+capacitance-only extractions, and the rail input resistor, attenuators, mux
+and comparator are schematics with junction areas and estimated wire loads.
+The model rows are the real-number model with its parameters from the same
+run's block simulations. A dash marks a corner at which the row is not
+stated. Noise is at 100 C at each corner named, and offset and ratio
+mismatch come from 30 fixed-seed mismatch samples at each corner named.
 
 .. list-table::
    :header-rows: 1
@@ -200,46 +492,60 @@ is not stated. Noise is at 100 C at each corner named.
      - 1.001
      - 1.001
      - 0.997
-     - 1.010
+     - 1.011
      - bandwidth
    * - -3 dB bandwidth, rail path from 1 ohm
      - at least 1 GHz
-     - 6.06 GHz
-     - 3.48 GHz
-     - 4.32 GHz
-     - 6.88 GHz
+     - 2.54 GHz
+     - 1.68 GHz
+     - 1.88 GHz
+     - 3.11 GHz
      - bandwidth, rail=1
    * - Step peak over its value 1 ns later, rail path
      - at most 1.02
-     - 1.035
-     - 1.019
-     - 1.015
-     - 1.048
+     - 1.004
+     - 0.998
+     - 0.997
+     - 1.017
      - bandwidth, rail=1
+   * - -3 dB bandwidth of the model, tester path
+     - at least 1 GHz
+     - 2.35 GHz
+     - 1.79 GHz
+     - 1.94 GHz
+     - 2.64 GHz
+     - model_only
+   * - Model bandwidth against the transistors
+     - at most 15 %
+     - 3.1 %
+     - 0.8 %
+     - 2.5 %
+     - 5.9 %
+     - model
    * - Rail reconstruction, 250 MHz over 1 MHz gain, 1 ns strobe
      - 0.9 to 1.1
-     - 0.973
-     - 0.975
-     - 0.973
-     - 0.974
+     - 0.962
+     - 0.957
+     - 0.956
+     - 0.966
      - reconstruct
    * - The same with a 6 ns strobe
      - 0.9 to 1.1
-     - 0.982
-     - 0.979
-     - 0.982
-     - 0.979
+     - 0.971
+     - 0.960
+     - 0.966
+     - 0.971
      - reconstruct
    * - Hold droop over 40 ns
      - at most 2 mV
      - \-
      - \-
      - \-
-     - 0.23 mV
+     - 0.22 mV
      - droop
    * - Rail-referred noise per sample, HOLD_OUT readout, estimate
      - at most 1.5 mV
-     - 1.05 mV
+     - 1.04 mV
      - 1.02 mV
      - \-
      - 1.11 mV
@@ -251,12 +557,19 @@ is not stated. Noise is at 100 C at each corner named.
      - \-
      - 1.42 mV
      - noise_compare
+   * - Bias resistor noise below 10 kHz in .noise
+     - at least 1 uV
+     - 11.4 uV
+     - 11.8 uV
+     - \-
+     - 10.8 uV
+     - noise
    * - Offset sigma at the hold node, 30 samples
      - at most 6 mV
-     - 4.80 mV
-     - 4.84 mV
-     - 4.92 mV
-     - 4.82 mV
+     - 5.15 mV
+     - 5.19 mV
+     - 5.23 mV
+     - 5.13 mV
      - offset
    * - Power with a 100 MHz strobe
      - at most 1 mW
@@ -267,10 +580,10 @@ is not stated. Noise is at 100 C at each corner named.
      - power
    * - High-pass corner
      - at most 100 kHz
-     - 36.2 kHz
+     - 36.1 kHz
      - 28.0 kHz
-     - 28.1 kHz
-     - 48.2 kHz
+     - 29.6 kHz
+     - 44.4 kHz
      - attenuator
    * - Hold-node level
      - at most 0.5 V
@@ -281,15 +594,22 @@ is not stated. Noise is at 100 C at each corner named.
      - attenuator
    * - Rail-to-hold ratio
      - 4 within 3 %
-     - 4.012
-     - 3.998
-     - 3.996
-     - 4.032
+     - 4.017
+     - 4.003
+     - 4.001
+     - 4.036
      - attenuator
+   * - Rail over tester attenuator ratio, 30 samples, largest
+     - within 1 %
+     - 0.057 %
+     - \-
+     - \-
+     - \-
+     - attenuator_match
    * - Gain with the strobe phase held still, against the offset-rate gain
      - at most 10 %
      - 8.8 %
-     - 8.7 %
+     - 8.6 %
      - 8.6 %
      - 9.0 %
      - attenuator
@@ -300,6 +620,20 @@ is not stated. Noise is at 100 C at each corner named.
      - 12.4 ps
      - \-
      - aperture
+   * - Aperture formula against a 1 V/ns gate ramp
+     - at most 10 %
+     - 1.5 %
+     - 0.04 %
+     - 0.8 %
+     - 6.1 %
+     - aperture_ramp
+   * - Aperture formula against a 5 V/ns gate ramp
+     - at most 10 %
+     - 4.5 %
+     - 4.5 %
+     - 3.6 %
+     - 5.7 %
+     - aperture_ramp
    * - First-stage follower gain at the held level
      - at least 0.9
      - 0.925
@@ -339,33 +673,48 @@ is not stated. Noise is at 100 C at each corner named.
      - at most 0.5 mV
      - 0.01 mV
      - 0.04 mV
-     - 0.04 mV
+     - 0.06 mV
      - 0.02 mV
      - powerup
    * - Held-level step at a TEST_SEL change
      - at most 15 mV
-     - 6.1 mV
+     - 6.2 mV
      - 4.9 mV
      - 4.6 mV
-     - 8.7 mV
+     - 8.9 mV
      - testmode_switch
+   * - Test-mode count and decision errors in one window
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - testmode
    * - Test-mode trip point above VREF
      -
      - 4.4 mV
      - 14.0 mV
-     - 6.2 mV
-     - 7.1 mV
+     - 6.3 mV
+     - 7.0 mV
      - testmode
 
-The tester path's bandwidth is set largely by the pole that the tester's
-50 ohm makes with the attenuator's C1 in series with the rest of the island.
-The rail path, driven from a low impedance, reads two to three times higher.
-The 2 GHz stretch goal at the slow corners is missed on the tester path. The
-rail path's step peaks up to 4.8 % above its value 1 ns later at ff_hot,
-because the follower output still settles after the switch opens and moves
-the held sample through the follower's gate capacitance. Inputs that change
-within a few hundred picoseconds of the sampling edge are therefore held a
-few percent high, which the 250 MHz reconstruction does not show. The
-aperture formula, checked against a bench with a linear gate ramp, agrees
-within 10 % only at tt and ff_hot with a 1 V/ns ramp, so the model that will
-use it is not built on it yet.
+The counter's rows are in Counter implementation above. The tester path's
+bandwidth is set largely by the pole that the tester's 50 ohm makes with the
+attenuator's C1 in series with the rest of the island, and the rail input
+resistor gives the rail path the same pole. The 2 GHz stretch goal at the
+slow corners is missed on both paths, at 1.77 GHz (tester) and 1.68 GHz
+(rail) at ss_hot. Without the rail input resistor the rail path read 3.5 to
+6.9 GHz, but a rail step that arrived within a few hundred picoseconds of
+the sampling edge was held up to 4.8 % high at ff_hot, because the follower
+output still settled after the switch opened and moved the hold node through
+the follower's gate capacitance. With the resistor both paths stay within
+1.7 % of their settled step.
+
+Stability and start-up
+----------------------
+
+The macro has no feedback amplifier and no self-biased block. The followers
+are open-loop source followers, the comparator is a clocked StrongARM latch,
+and the bias comes from the IBIAS pin through a plain mirror. There is
+therefore no stability row and no start-up row. The ``powerup`` bench shows
+the settling from a supply ramp.

@@ -42,6 +42,24 @@ Held sample remembers the follower lag
    node at a sixth of the island, and the open-switch gain error of the
    ``attenuator`` bench rose to 17 %.
 
+Rail step remembers the follower lag
+   From a 1 ohm rail the hold node settles in about 25 ps, while OUTS lags by
+   about 140 ps at ff_hot, so a rail step that arrives shortly before the
+   sampling edge is still pushing OUTS when the switch opens, and the held
+   sample follows through the follower's gate-source capacitance. The rail
+   step peaked 1.035 at tt and 1.048 at ff_hot over its value 1 ns later
+   against the 1.02 row, on the extracted core after the resize above (the
+   first attempt). The tester path meets the row (at most 1.010), because the
+   tester's 50 ohm and C1 slow the island. A rail-side mux device cut from
+   W 60 to W 15 gave 1.0025 at tt and 1.0146 at ff_hot, and W 20 gave 1.0208
+   at ff_hot, but the nfet's resistance rises at the slow corners where no
+   limit is needed, and the W 15 rail path fell to 1.31 GHz at ss_hot, below
+   the tester path's 1.77 GHz. The rail now enters through a 50 ohm
+   res_generic_po resistor of one square, so the rail path has the tester's
+   source pole and the two attenuators give the same transfer: 1.0034 at tt,
+   0.998 at ss_hot and 1.0156 at ff_hot, with the rail bandwidth at 2.54,
+   1.68 and 3.10 GHz (``bandwidth`` bench, rail = 1, extracted core).
+
 Attenuator sized with the hold node
    The hold node is part of the island only while the switch conducts, so its
    share of the island sets the gain error that a tester sees when it holds a
@@ -69,9 +87,14 @@ Silent bias resistors in .noise
    The kit's res_xhigh_po body is a resistor whose value depends on its own
    voltage, and ngspice's .noise gives it no thermal noise. The bias resistor
    showed 0.6 uV below 10 kHz on the divided node, where about 14 uV is
-   expected. The ``noise`` bench now adds the thermal noise of the bias resistor
-   and of the mirror's gate filter from kT/C, which raises the estimate from
-   1.05 to 1.21 mV at tt and 100 C.
+   expected, and the ``noise`` bench added the bias resistor's noise from
+   kT/C instead. A probe of the kit's poly resistors in .noise showed that
+   res_high_po and res_generic_po are counted and res_xhigh_po is not. The
+   bias resistors are now four 177 um res_high_po segments of the same
+   0.7 Mohm, the high-pass corner stays at 36 kHz at tt and the ratio at
+   4.02 (``attenuator`` bench), and .noise reads 11.4 uV below 10 kHz on the
+   divided node at tt and 100 C. The mirror's gate filter keeps res_xhigh_po,
+   because it is drawn, so its noise is still added from kT/C.
 
 Comparator
 ----------
@@ -141,12 +164,23 @@ Charge-injection pedestal
    is set near the held level.
 
 Aperture formula against a linear ramp
-   With the onset A on V_th and the full turn-on B where R_on is twice its value
-   at full drive, the formula matches a linear-ramp simulation within 2 % only at
-   tt with a 1 V/ns ramp. It reads 13 to 23 % high at the slow corners and with a
-   5 V/ns ramp (``aperture_ramp`` bench). The sin x / x convention with argument
-   omega tau2 agrees better than omega tau2 / 2, which reads 50 to 70 % high. The
-   row stays open in ``signoff/pending``.
+   With A on V_th, B where R_on is twice its full-drive value, and tau1 from
+   the full-drive R_on, the formula read 13 to 23 % high at the slow corners
+   and with a 5 V/ns ramp (``aperture_ramp`` bench). Three readings of the
+   slice were tried: B at twice the full-drive R_on, B from equation (2) of
+   Finite Aperture Time Effects in Sampling Circuit, section 4.1, and the
+   sinc argument omega tau2 / 2. None fixed it, because the cause was tau1.
+   The switch keeps tracking, ever more slowly, while its gate falls, so the
+   held sample weighs each instant of the input by g(t) exp(-integral of g
+   from t on), with g = 1/((R_source + R_on(V_gate(t))) C). That weighing,
+   taken from the R_on sweep and the ramp alone, lands within 0.7 to 6.9 %
+   of the simulated bandwidth at every corner and both ramps. No fixed B
+   did: at both tt and ss_hot the slice that would have fitted was 0.26 to
+   0.29 V wide at 1 V/ns and 0.37 V at 5 V/ns. tau1 is now the tracking
+   time constant that puts the formula's -3 dB point where the weighing puts
+   it (omega tau1 = sinc(omega tau2) there), and tau2 still comes from the
+   slice. Both ramp rows are met, the worst at ff_hot with 6.1 % at 1 V/ns
+   and 5.7 % at 5 V/ns.
 
 Benches
 -------
@@ -361,6 +395,42 @@ Sign-off time
    runs, the longest decks took 2 min 49 s (``testmode``), about 2 min 40 s
    for each strobe width of ``reconstruct``, 1 min 35 s for each ``bandwidth``
    case and 1 min for ``powerup``, all under the 5 minute benchmark.
+
+Model bench record too short for a slow switch
+   The planted narrow mux device put the tracking time constant near 300 ps
+   at ss_hot, and the ``model`` bench stopped, because 0.7 % of the weight
+   still sat on the first instant of its 1 ns gate record. The bench's gate
+   record now starts 3 ns ahead of the strobe fall.
+
+Model sampling a tau1 early
+   The model first centred its aperture window on the effective sampling
+   instant, the centroid of the switch's weighing. Its tracked level lags the
+   input by tau1, so the model's step landed 25 to 50 ps later in equivalent
+   time than the transistor step. The window now sits tau1 after that
+   instant, and the step delays agree within 5 ps at every corner (``model``
+   bench, 191 ps against 191 ps at tt).
+
+Droop read after the next strobe
+   The ``model`` bench first read the hold node 6 ns after the strobe fall of
+   its gate-fall transient, after the strobe had risen again, so DROOP_RATE
+   came out near 1e7 V/s, the pedestal over 6 ns. A 3 ns read from 1 ns after
+   the fall still caught the end of the follower's settling (12 kV/s at tt).
+   The bench now holds a second, coarser transient for 40 ns and reads from
+   2 ns to 42 ns after the fall, as the ``droop`` bench does.
+
+Model fault voided by the transistor step
+   With the planted W 6 tester-side mux device, the ``model`` bench stopped
+   at ss_cold, because the baseline of its transistor step drifted by 48 uV
+   against a 23 uV limit. The model's own step was clean, and its bandwidth
+   fell to 0.93 GHz at ss_hot, but a stopped run gives the row no value. The
+   row ``model_bandwidth`` now comes from ``model_only``, the same bench
+   without the transistor step.
+
+Unknown test of a concatenation in Icarus
+   In Icarus Verilog 13, $isunknown of a concatenation returned 1 with every
+   bit known, so the counter's reset test counted unknown outputs that were
+   not there. The testbenches test each output with an XOR reduction
+   instead.
 
 Layout
 ------

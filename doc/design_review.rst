@@ -37,7 +37,9 @@ First review
      - high
      - C1 sized for a ratio of 4 with the switch closed. The island is modelled
        as a flat gain times the aperture transfer.
-     - ``attenuator`` bench (row attenuator_ratio). The model is not built yet.
+     - ``attenuator`` bench (row attenuator_ratio), and the real-number model,
+       whose island is a flat gain (``model`` bench, rows model_agreement and
+       model_bandwidth)
    * - R3
      - Records of 1.2 us run inside the 2.5 to 5.5 us settling of the bias
        network, whose baseline ramp is as large as the held signal, and a sine
@@ -236,9 +238,16 @@ from those runs or worked by hand from them.
      - The counter takes start and the release of rst_n unsynchronised, so a
        start inside the setup window can leave the window closed.
      - medium
-     - Open. The synchroniser and the counter's own bench come with the
-       counter's flow.
-     - the counter rows in ``signoff/pending``
+     - Two falling-edge flops on start with the edge detected on the
+       synchronised copy, and a reset synchroniser with asynchronous
+       assertion. The window opens on the third falling edge that sees start
+       high. The flow's constraints make both inputs false paths into their
+       first flops. The bench drives start and the release of rst_n at random
+       phases against the clock.
+     - ``counter_bench`` (rows counter_bench and counter_reset) and
+       ``counter_flow`` (rows counter_setup, counter_hold and
+       counter_routing), and the logic fault
+       ``counter_start_unsynchronised.patch``
    * - C9
      - The clean-clone CI run took 19 minutes, 17 of them in the sign-off
        check, before the extracted core and mismatch at every corner.

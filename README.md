@@ -1,64 +1,74 @@
 # jelly-strobe
 
-jelly-strobe is an on-die equivalent-time sampler for the 1.8 V supply rail of a SKY130 processor tile. A strobe from the chip's clock logic closes an nfet_01v8 switch onto a MIM hold capacitor, and its falling edge takes a sample of the rail through a 4:1 capacitive attenuator. The held sample is read either as a voltage on HOLD_OUT or as a StrongARM decision against VREF, which a 256-strobe counter tallies for the production tester. The edge driver is sized for the effective aperture time of the switch, the slice of the falling gate edge where its on-resistance changes steeply.
+jelly-strobe is an on-die equivalent-time sampler for the 1.8 V supply rail of a SKY130 processor tile. A strobe from the chip's clock logic closes an nfet_01v8 switch onto a MIM hold capacitor, and its falling edge takes a sample of the rail through a 50 ohm input resistor and a 4:1 capacitive attenuator. The held sample is read either as a voltage on HOLD_OUT or as a StrongARM decision against VREF, which a 256-strobe counter tallies for the production tester. The edge driver is sized for the effective aperture time of the switch, the slice of the falling gate edge where its on-resistance changes steeply.
 
 ```
- VRAIL --[js_attenuator]--DIVA--+                  STROBE --[js_edge_driver]--GATE
-                                |                                              |
- VTEST --[js_attenuator]--DIVB--+--[js_test_mux]--MUX--[js_sampling_switch]--HOLD--+--[js_buffer]--OUTS--+--[js_comparator]--CMP_OUT--[js_counter]
-            VBIAS (both)           TEST_SEL                           [js_hold_cap]  |       |            |        CMP_CLK                  ones, done
-                                                                                     | HOLD_OUT (1 pF)    |
-                                                                  VREF --------------+-------------OUTR---+
+ VRAIL --[50 ohm]--[js_attenuator]--DIVA--+                  STROBE --[js_edge_driver]--GATE
+                                          |                                              |
+ VTEST ------------[js_attenuator]--DIVB--+--[js_test_mux]--MUX--[js_sampling_switch]--HOLD--+--[js_buffer]--OUTS--+--[js_comparator]--CMP_OUT--[js_counter]
+                      VBIAS (both)           TEST_SEL                           [js_hold_cap]  |       |            |        CMP_CLK                  ones, done
+                                                                                               | HOLD_OUT (1 pF)    |
+                                                                            VREF --------------+-------------OUTR---+
 ```
 
-The leaf cells are xschem schematics in `xschem/`. The sampling core (`spice/js_core.spice`) and the top level (`spice/jelly_strobe.spice`) are SPICE netlists that instantiate the leaves, each with its wiring in a separate subcircuit. The four leaves of the core (edge driver, switch, hold capacitor and buffer) are drawn in Magic by `layout/js_core.tcl`, and sign-off simulates their capacitance-only extraction. The counter is `rtl/js_counter.sv`. The datasheet is `doc/datasheet.rst`.
+The leaf cells are xschem schematics in `xschem/`. The sampling core (`spice/js_core.spice`) and the top level (`spice/jelly_strobe.spice`) are SPICE netlists that instantiate the leaves, each with its wiring in a separate subcircuit. The top level also holds the rail input resistor, one square of the kit's poly, which gives the rail path the same source pole as the tester's 50 ohm. The four leaves of the core (edge driver, switch, hold capacitor and buffer) are drawn in Magic by `layout/js_core.tcl`, and sign-off simulates their capacitance-only extraction. The counter is `rtl/js_counter.sv`, with its Icarus testbenches in `tb/` and its OpenROAD flow in `flow/`. `rtl/js_sampler_model.sv` is a real-number SystemVerilog model of the sampling path, whose parameters the `model` bench takes from the blocks at each corner. The datasheet is `doc/datasheet.rst`.
 
 ![The drawn sampling core](doc/js_core.png)
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/jelly_strobe.toml` over the four corners of the locked limits (tt, ss_hot, ss_cold, ff_hot), except the offset rows, which come from `signoff sim signoff/jelly_strobe.toml offset --corner C --samples 30` at each corner after the offset bench's last change. The view is the extracted core: the four drawn leaves (edge driver, switch, hold capacitor, buffer) are their capacitance-only Magic extractions, and the attenuators, mux and comparator are schematics with junction areas and estimated wire loads. The sign-off command labels these rows "schematic", because blocks that are not drawn take part. The real-number model is not built. The worst corner is named.
+Every figure below comes from one `signoff run signoff/jelly_strobe.toml` over the four corners of the locked limits (tt, ss_hot, ss_cold, ff_hot), which ended in SIGNOFF PASS. The view is the extracted core: the four drawn leaves (edge driver, switch, hold capacitor, buffer) are their capacitance-only Magic extractions, and the rail input resistor, attenuators, mux and comparator are schematics with junction areas and estimated wire loads. The sign-off command labels these rows "schematic", because blocks that are not drawn take part. The model rows are the real-number model with its parameters from the same run's block simulations. The worst corner is named.
 
 | Row | Limit | Worst figure | Corner | Bench |
 |---|---|---|---|---|
-| reconstruct_typical | 0.9 to 1.1 | 0.973 | tt | reconstruct |
-| reconstruct | 0.9 to 1.1 | 0.973 | tt | reconstruct |
-| reconstruct_wide_strobe (6 ns strobe) | 0.9 to 1.1 | 0.979 | ff_hot | reconstruct |
+| reconstruct_typical | 0.9 to 1.1 | 0.962 | tt | reconstruct |
+| reconstruct | 0.9 to 1.1 | 0.956 | ss_cold | reconstruct |
+| reconstruct_wide_strobe (6 ns strobe) | 0.9 to 1.1 | 0.960 | ss_hot | reconstruct |
 | bandwidth, tester path | at least 1 GHz | 1.77 GHz | ss_hot | bandwidth |
 | bandwidth_stretch (stretch) | at least 2 GHz | 1.77 GHz, missed | ss_hot | bandwidth |
-| bandwidth_overshoot | at most 1.02 | 1.010 | ff_hot | bandwidth |
-| bandwidth_rail, rail path from 1 ohm | at least 1 GHz | 3.48 GHz | ss_hot | bandwidth, rail=1 |
-| bandwidth_rail_overshoot | at most 1.02 | 1.048, missed at tt and ff_hot | ff_hot | bandwidth, rail=1 |
-| droop | at most 2 mV | 0.23 mV | ff_hot | droop |
+| bandwidth_overshoot | at most 1.02 | 1.011 | ff_hot | bandwidth |
+| bandwidth_rail, rail path from 1 ohm | at least 1 GHz | 1.68 GHz | ss_hot | bandwidth, rail=1 |
+| bandwidth_rail_overshoot | at most 1.02 | 1.017 | ff_hot | bandwidth, rail=1 |
+| model_agreement, model against transistors | at most 15 % | 5.9 % | ff_hot | model |
+| model_bandwidth, the model's own | at least 1 GHz | 1.79 GHz | ss_hot | model_only |
+| droop | at most 2 mV | 0.22 mV | ff_hot | droop |
 | noise, HOLD_OUT readout | at most 1.5 mV | 1.11 mV | ff_hot, 100 C | noise, estimate |
 | noise_compare, comparator readout | at most 1.5 mV | 1.42 mV | ff_hot, 100 C | noise_compare, estimate |
-| offset (sigma of 30) | at most 6 mV | 4.80 mV | tt | offset |
-| offset_corners (sigma of 30) | at most 6 mV | 4.92 mV | ss_cold | offset |
+| noise_resistors, bias resistor in .noise | at least 1 uV | 10.8 uV | ff_hot, 100 C | noise |
+| offset (sigma of 30) | at most 6 mV | 5.15 mV | tt | offset |
+| offset_corners (sigma of 30) | at most 6 mV | 5.23 mV | ss_cold | offset |
 | power | at most 1 mW | 0.770 mW | tt | power |
-| highpass_corner | at most 100 kHz | 48.2 kHz | ff_hot | attenuator |
+| highpass_corner | at most 100 kHz | 44.4 kHz | ff_hot | attenuator |
 | hold_level | at most 0.5 V | 0.404 V | ff_hot | attenuator |
-| attenuator_ratio | 3.88 to 4.12 | 4.032 | ff_hot | attenuator |
+| attenuator_ratio | 3.88 to 4.12 | 4.036 | ff_hot | attenuator |
 | attenuator_sweep | at most 10 % | 9.0 % | ff_hot | attenuator |
-| attenuator_match (30 samples) | within 1 % | 0.054 % | tt | attenuator_match |
+| attenuator_match (30 samples) | within 1 % | 0.057 % | tt | attenuator_match |
 | aperture_slice | at most 25 ps | 15.5 ps | ss_hot | aperture |
+| aperture_ramp_check, 1 V/ns | at most 10 % | 6.1 % | ff_hot | aperture_ramp |
+| aperture_ramp_check_fast, 5 V/ns | at most 10 % | 5.7 % | ff_hot | aperture_ramp |
 | buffer_gain | at least 0.9 | 0.909 | ff_hot | buffer |
 | buffer_headroom | at least 0.15 V | 0.30 V | ss_cold | buffer |
 | comparator_delay, 1 mV | at most 1.5 ns | 0.86 ns | ss_hot | comparator |
 | comparator_delay_small, 0.1 mV | at most 1.5 ns | 0.97 ns | ss_cold | comparator |
 | powerup_current, 50 us after power-up | at most 1 % | 0.12 % | ss_cold | powerup |
-| powerup_level, 50 us after power-up | at most 0.5 mV | 0.04 mV | ss_cold | powerup |
+| powerup_level, 50 us after power-up | at most 0.5 mV | 0.06 mV | ss_cold | powerup |
 | testmode_count, testmode_decisions | 0 | 0 | all four | testmode |
-| testmode_switch_step | at most 15 mV | 8.7 mV | ff_hot | testmode_switch |
-| aperture_ramp_check | at most 10 % | 23.1 %, missed | ss_hot | aperture_ramp |
-| aperture_ramp_check_fast | at most 10 % | 14.1 %, missed | tt | aperture_ramp |
+| testmode_switch_step | at most 15 mV | 8.9 mV | ff_hot | testmode_switch |
+| counter_bench, counter_reset | 0 | 0 | Icarus | counter_bench |
+| counter_setup | at least 0 ns | 0.486 ns | slow Liberty | counter_flow |
+| counter_hold | at least 0 ns | 0.140 ns | fast Liberty | counter_flow |
+| counter_routing | 0 | 0 | | counter_flow |
+| cosim_count, cosim_reset | 0 | 0 | all four | cosim |
+
+The planted faults (a C1 unit of the attenuator on VSSA, a tester-side mux device of W 6 instead of W 60, and the counter's window opened on the unsynchronised start) are each caught by their rows in the same run.
 
 The drawn leaves are judged on their own by `signoff run signoff/js_core.toml` at tt, ss_hot and ff_hot: zero DRC errors in KLayout and Magic, an LVS match for each, and one row each on the extraction (switch on-resistance at most 65 ohm, 54 ohm at ss_hot; driver slice at most 25 ps, 15 ps at ss_hot; hold capacitance 300 to 500 fF, 376 to 479 fF; follower gain at least 0.9, 0.908 at ff_hot).
 
-The figures at each corner are in `build/signoff/jelly_strobe/spec/values.csv` after a run, and in the datasheet. The missed rows and what is not built stand in `signoff/pending`.
+The figures at each corner are in `build/signoff/jelly_strobe/spec/values.csv` after a run, and in the datasheet. The one figure not met, the 2 GHz stretch goal, stands in `signoff/pending`.
 
 ## Use
 
-The project needs the SKY130 kit under `$PDK_ROOT` (sky130A), xschem, ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, Netgen, KLayout, Tcl 8.6, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs the SKY130 kit under `$PDK_ROOT` (sky130A), xschem, ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Yosys, Tcl 8.6 with tcllib, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 Build the netlists, the counter image and the core layout, then run the main job, the rail reconstruction at the typical corner:
 
@@ -77,6 +87,15 @@ make test
 
 `make crossings` runs the shortest bench of each block at six crossings of the supply, temperature and passive ranges, outside CI. Its figures are in `doc/crossings.rst`. `make layout-png` redraws the picture of the core, and needs ImageMagick's `convert`.
 
+Records too long for CI run on the model, outside CI, and write their results into `doc/model_records.rst`, failures included:
+
+```
+make model-calibration   # VREF sweep of the test-mode offset calibration, 256 strobes a point
+make model-droop         # one held sample over 10 us
+```
+
+`make plots` redraws the datasheet's plots from the last sign-off run and needs gnuplot. `make counter-flow` runs the counter's flow alone.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -84,10 +103,12 @@ make test
 | `xschem/` | leaf cells and their symbols |
 | `layout/` | the Magic script that draws the sampling core |
 | `spice/` | js_core and jelly_strobe, with their estimated wiring |
-| `rtl/` | the counter |
+| `rtl/` | the counter and the real-number model of the sampling path |
+| `tb/` | Icarus testbenches of the counter and the model |
+| `flow/` | the counter's OpenROAD flow settings, constraints and bench script |
 | `benches/` | ngspice benches, one deck each |
-| `scripts/` | measurements run after the benches (sine fit, step bandwidth, test-mode check) |
+| `scripts/` | measurements run after the benches (sine fit, step bandwidth, test-mode check, effective aperture), the model bench and the model's long records |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs, outside CI |
 | `tests/` | tests of the measurement scripts, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review and design notes |
+| `doc/` | datasheet, design review, design notes, crossings, model records, and the plots with their script |
