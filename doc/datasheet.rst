@@ -295,9 +295,11 @@ model follows the equations of the transfer above. Each divided node follows
 its input through its source pole and sits at a flat gain about the island's
 rest level, which the bias resistors restore with TAU_BIAS. While STROBE is
 high the hold node tracks the selected node with tau1. The held value is the
-mean of the tracked level over 2 tau2 about the sampling instant, plus the
-pedestal, and it droops at DROOP_RATE until the next strobe. The comparator
-decides on the rising CMP_CLK and keeps its decision while CMP_CLK is low.
+mean of the tracked level over 2 tau2, plus the pedestal, and it droops at
+DROOP_RATE until the next strobe. That window is centred tau1 after the
+effective sampling instant, because the tracked level lags the input by
+tau1. The comparator decides on the rising CMP_CLK and keeps its decision
+while CMP_CLK is low.
 
 .. list-table::
    :header-rows: 1
