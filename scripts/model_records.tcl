@@ -492,8 +492,10 @@ proc droop_section {} {
     append text \n[failure_text]
     append text "The model's hold moves at a constant DROOP_RATE while STROBE is low, so the\
         changes over 1 us and 10 us extrapolate in a straight line the rate that the model\
-        bench measures over a few nanoseconds after the gate falls. No transistor\
-        record of that length stands behind them.\n\n"
+        bench measures over 40 ns from 2 ns after the gate falls, with a quiet input. No\
+        transistor record of that length stands behind them. The droop bench also counts\
+        the feedthrough of a moving rail through the open switch, so its figure is larger\
+        than the model's.\n\n"
     set leaving {}
     foreach corner $::corners {
         set figures [dict get $::results $corner]
