@@ -92,90 +92,16 @@ proc write_data {name rows} {
     close $channel
 }
 
-# Read the held output before each strobe rises again
-# Each sample is read 0.3 ns ahead of the next strobe rise, as the bandwidth
-# and reconstruct benches read theirs.
-proc held_readings {times strobe held} {
-    set level [expr {[measure::worst $strobe max] / 2.0}]
-    set rises [measure::crossings $times $strobe $level rise]
-    set falls {}
-    set instants {}
-    foreach fall [measure::crossings $times $strobe $level fall] {
-        set next [lsearch -bisect -real $rises $fall]
-        incr next
-        if {$next >= [llength $rises]} {
-            break
-        }
-        lappend falls $fall
-        lappend instants [expr {[lindex $rises $next] - 0.3e-9}]
-    }
-    return [list $falls [measure::interp $times $held $instants]]
-}
-
-# Place one step record on the equivalent-time axis
-# The bandwidth bench's rule applies: the first two strobes are dropped, each
-# sample sits at its strobe fall less the tester edge within 5 ns, and the
-# quiet record's sample is subtracted. The times are then snapped to their
-# uniform grid.
+# Place one step record on the equivalent-time axis, as the bandwidth bench does
 proc step_samples {path} {
-    foreach record {quiet step} {
-        set times {}
-        set strobe {}
-        set source {}
-        set held {}
-        foreach row [columns [file join $path $record.dat] 4] {
-            lassign $row t s v h
-            lappend times $t
-            lappend strobe $s
-            lappend source $v
-            lappend held $h
-        }
-        set readings($record) [held_readings $times $strobe $held]
+    if {[catch {measure::equivalent_step [file join $path quiet.dat] [file join $path step.dat]} result]} {
+        stop "$path: $result"
     }
-    lassign $readings(quiet) quiet_falls quiet_values
-    lassign $readings(step) falls values
-    if {[llength $falls] != [llength $quiet_falls]} {
-        stop "$path: the quiet and step records hold different strobes"
-    }
-
-    set low [measure::worst $source min]
-    set high [measure::worst $source max]
-    set edges [measure::crossings $times $source [expr {($low + $high) / 2.0}] rise]
-    set offsets {}
-    set response {}
-    foreach fall [lrange $falls 2 end] quiet_fall [lrange $quiet_falls 2 end] \
-            value [lrange $values 2 end] quiet [lrange $quiet_values 2 end] {
-        if {abs($fall - $quiet_fall) > 1e-12} {
-            stop "$path: strobe at [format %.4g $fall] s differs from the quiet record"
-        }
-        set nearest {}
-        foreach edge $edges {
-            if {abs($fall - $edge) < 5e-9} {
-                set nearest $edge
-            }
-        }
-        if {$nearest eq {}} {
-            continue
-        }
-        lappend offsets [expr {$fall - $nearest}]
-        lappend response [expr {$value - $quiet}]
-    }
-
-    set count [llength $offsets]
+    set count [llength [lindex $result 0]]
     if {$count < 16} {
         stop "$path: only $count samples on the equivalent-time axis"
     }
-    set start [lindex $offsets 0]
-    set spacing [expr {([lindex $offsets end] - $start) / ($count - 1)}]
-    set grid {}
-    for {set k 0} {$k < $count} {incr k} {
-        set ideal [expr {$start + $k * $spacing}]
-        if {abs([lindex $offsets $k] - $ideal) > 0.05 * $spacing} {
-            stop "$path: sample $k lies off the equivalent-time grid"
-        }
-        lappend grid $ideal
-    }
-    return [list $grid $response]
+    return $result
 }
 
 # Normalise a step from its first sample to its last

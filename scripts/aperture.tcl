@@ -87,15 +87,7 @@ proc aperture::bandwidth {times weights} {
     if {$above eq {}} {
         error "bandwidth: no -3 dB crossing below 100 GHz"
     }
-    for {set i 0} {$i < 30} {incr i} {
-        set middle [expr {0.5 * ($below + $above)}]
-        if {[magnitude $times $weights $middle] < $target} {
-            set above $middle
-        } else {
-            set below $middle
-        }
-    }
-    return [expr {0.5 * ($below + $above)}]
+    return [measure::bisect_below [list aperture::magnitude $times $weights] $below $above $target 30]
 }
 
 # Find the effective sampling instant, the centroid of the weights
@@ -109,11 +101,15 @@ proc aperture::instant {times weights} {
     return [expr {$moment / $total}]
 }
 
+# Evaluate sin(x)/x
+proc aperture::sinc {x} {
+    return [expr {$x == 0 ? 1.0 : sin($x) / $x}]
+}
+
 # Evaluate the aperture formula sinc(w tau2) / (sinc(w tau2) + j w tau1)
 proc aperture::formula {tau1 tau2 freq} {
     set omega [expr {2 * acos(-1) * $freq}]
-    set x [expr {$omega * $tau2}]
-    set sinc [expr {$x == 0 ? 1.0 : sin($x) / $x}]
+    set sinc [sinc [expr {$omega * $tau2}]]
     return [expr {abs($sinc) / hypot($sinc, $omega * $tau1)}]
 }
 
@@ -121,8 +117,7 @@ proc aperture::formula {tau1 tau2 freq} {
 # At -3 dB the formula has w tau1 = sinc(w tau2).
 proc aperture::tau1 {f3db tau2} {
     set omega [expr {2 * acos(-1) * $f3db}]
-    set x [expr {$omega * $tau2}]
-    set sinc [expr {$x == 0 ? 1.0 : sin($x) / $x}]
+    set sinc [sinc [expr {$omega * $tau2}]]
     if {$sinc <= 0} {
         error "tau1: the aperture's sinc has passed zero below [format %.3g $f3db] Hz"
     }

@@ -10,87 +10,11 @@ set with_overshoot [expr {$argv ne "f3db-only"}]
 
 measure::enter_run_folder
 
-# Read strobe, tester source and held output
-proc load_record {path} {
-    set times {}
-    set strobe {}
-    set source {}
-    set held {}
-    foreach row [measure::read_columns $path 4] {
-        lassign $row t s v h
-        lappend times $t
-        lappend strobe $s
-        lappend source $v
-        lappend held $h
-    }
-    return [list $times $strobe $source $held]
-}
-
-# Sample the output just before each strobe rises again
-proc held_samples {times strobe held} {
-    set level [expr {[measure::worst $strobe max] / 2.0}]
-    set falls [measure::crossings $times $strobe $level fall]
-    set rises [measure::crossings $times $strobe $level rise]
-    set at {}
-    foreach fall $falls {
-        foreach rise $rises {
-            if {$rise > $fall} {
-                lappend at [expr {$rise - 0.3e-9}]
-                break
-            }
-        }
-    }
-    set falls [lrange $falls 0 [expr {[llength $at] - 1}]]
-    return [list $falls [measure::interp $times $held $at]]
-}
-
 puts "bandwidth: reading records"
-lassign [load_record quiet.dat] times strobe source held
-lassign [held_samples $times $strobe $held] quiet_falls quiet_values
-lassign [load_record step.dat] times strobe source held
-lassign [held_samples $times $strobe $held] falls values
-foreach fall $falls quiet_fall $quiet_falls {
-    if {$fall eq {} || $quiet_fall eq {} || abs($fall - $quiet_fall) > 1e-12} {
-        error "strobes differ between the quiet and step records"
-    }
-}
-
-# Place each sample against the nearest tester edge
-set low [measure::worst $source min]
-set high [measure::worst $source max]
-set edges [measure::crossings $times $source [expr {($low + $high) / 2.0}] rise]
-set equivalent {}
-set response {}
-# Skip the first two strobes, which come before the first tester pulse has a period behind it
-foreach fall [lrange $falls 2 end] value [lrange $values 2 end] quiet [lrange $quiet_values 2 end] {
-    set edge {}
-    foreach candidate $edges {
-        if {abs($fall - $candidate) < 5e-9} {
-            set edge $candidate
-        }
-    }
-    if {$edge eq {}} {
-        continue
-    }
-    lappend equivalent [expr {$fall - $edge}]
-    lappend response [expr {$value - $quiet}]
-}
+lassign [measure::equivalent_step quiet.dat step.dat] uniform response
 set count [llength $response]
-set span [expr {[lindex $equivalent end] - [lindex $equivalent 0]}]
+set span [expr {[lindex $uniform end] - [lindex $uniform 0]}]
 puts "bandwidth: $count samples over [format %.0f [expr {$span * 1e12}]] ps"
-
-# Snap the equivalent times to their uniform grid
-# Edge crossings carry femtoseconds of interpolation error, which the uniform
-# step check of the bandwidth measurement would refuse.
-set spacing [expr {$span / ($count - 1)}]
-set uniform {}
-for {set k 0} {$k < $count} {incr k} {
-    set ideal [expr {[lindex $equivalent 0] + $k * $spacing}]
-    if {abs([lindex $equivalent $k] - $ideal) > 0.05 * $spacing} {
-        error "bandwidth: sample $k lies off the equivalent-time grid"
-    }
-    lappend uniform $ideal
-}
 
 # Check the baseline ahead of the step for drift
 # The record opens about 1.1 ns ahead of the sampling edge, so its first

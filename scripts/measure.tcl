@@ -237,6 +237,96 @@ proc measure::detrend {times signal quiet limit {freq 0}} {
     return [list $samples $drift]
 }
 
+# Read a step record of time, strobe, tester source and held output
+proc measure::read_step_record {path} {
+    set times {}
+    set strobe {}
+    set source {}
+    set held {}
+    foreach row [read_columns $path 4] {
+        lassign $row t s v h
+        lappend times $t
+        lappend strobe $s
+        lappend source $v
+        lappend held $h
+    }
+    return [list $times $strobe $source $held]
+}
+
+# Sample the output just before each strobe rises again
+proc measure::held_before_rises {times strobe held} {
+    set level [expr {[worst $strobe max] / 2.0}]
+    set falls [crossings $times $strobe $level fall]
+    set rises [crossings $times $strobe $level rise]
+    set at {}
+    foreach fall $falls {
+        foreach rise $rises {
+            if {$rise > $fall} {
+                lappend at [expr {$rise - 0.3e-9}]
+                break
+            }
+        }
+    }
+    set falls [lrange $falls 0 [expr {[llength $at] - 1}]]
+    return [list $falls [interp $times $held $at]]
+}
+
+# Place a step record against its quiet record on the equivalent-time axis
+# Each sample sits at its strobe fall less the tester edge within 5 ns, and
+# the quiet record's sample at the same strobe is subtracted. The first two
+# strobes come before the first tester pulse has a period behind it, so they
+# are skipped. Edge crossings carry femtoseconds of interpolation error, which
+# the uniform step check of the bandwidth measurement would refuse, so the
+# times are snapped to their uniform grid.
+proc measure::equivalent_step {quiet_path step_path} {
+    lassign [read_step_record $quiet_path] times strobe source held
+    lassign [held_before_rises $times $strobe $held] quiet_falls quiet_values
+    lassign [read_step_record $step_path] times strobe source held
+    lassign [held_before_rises $times $strobe $held] falls values
+    foreach fall $falls quiet_fall $quiet_falls {
+        if {$fall eq {} || $quiet_fall eq {} || abs($fall - $quiet_fall) > 1e-12} {
+            error "strobes differ between the quiet and step records"
+        }
+    }
+
+    # Place each sample against the nearest tester edge
+    set low [worst $source min]
+    set high [worst $source max]
+    set edges [crossings $times $source [expr {($low + $high) / 2.0}] rise]
+    set equivalent {}
+    set response {}
+    foreach fall [lrange $falls 2 end] value [lrange $values 2 end] quiet [lrange $quiet_values 2 end] {
+        set edge {}
+        foreach candidate $edges {
+            if {abs($fall - $candidate) < 5e-9} {
+                set edge $candidate
+            }
+        }
+        if {$edge eq {}} {
+            continue
+        }
+        lappend equivalent [expr {$fall - $edge}]
+        lappend response [expr {$value - $quiet}]
+    }
+
+    # Snap the equivalent times to their uniform grid
+    set count [llength $response]
+    if {$count < 2} {
+        error "equivalent_step: $count samples on the equivalent-time axis"
+    }
+    set span [expr {[lindex $equivalent end] - [lindex $equivalent 0]}]
+    set spacing [expr {$span / ($count - 1)}]
+    set uniform {}
+    for {set k 0} {$k < $count} {incr k} {
+        set ideal [expr {[lindex $equivalent 0] + $k * $spacing}]
+        if {abs([lindex $equivalent $k] - $ideal) > 0.05 * $spacing} {
+            error "equivalent_step: sample $k lies off the equivalent-time grid"
+        }
+        lappend uniform $ideal
+    }
+    return [list $uniform $response]
+}
+
 # Find the -3 dB bandwidth of an equivalent-time step response
 # A falling step gives the same bandwidth as a rising one, because the response
 # is normalized to its own DC value.
@@ -291,9 +381,16 @@ proc measure::step_bandwidth {times values} {
     if {$above eq ""} {
         error "step_bandwidth: no -3 dB crossing below Nyquist"
     }
-    for {set i 0} {$i < 40} {incr i} {
+    return [bisect_below [list response $impulse $step] $below $above $target 40]
+}
+
+# Bisect the frequency where a magnitude falls below a target
+# The magnitude is a command prefix called with the frequency, and the
+# crossing must lie between below and above.
+proc measure::bisect_below {magnitude below above target iterations} {
+    for {set i 0} {$i < $iterations} {incr i} {
         set middle [expr {0.5 * ($below + $above)}]
-        if {[response $impulse $step $middle] < $target} {
+        if {[{*}$magnitude $middle] < $target} {
             set above $middle
         } else {
             set below $middle

@@ -355,6 +355,7 @@ set parameters [dict create \
     TAU_SOURCE_RAIL $tau_source_rail \
     TAU1 $tau1 TAU1_RAIL $tau1_rail TAU2 $tau2 APERTURE_DELAY $delay PEDESTAL $pedestal_v \
     DROOP_RATE $droop_v_per_s BUFFER_GAIN $buffer_gain BUFFER_SHIFT $buffer_shift_v]
+
 # Write the parameters, and the corner's supply for the benches around the model
 set channel [open [file join $folder model_parameters.txt] w]
 dict for {name value} $parameters {
