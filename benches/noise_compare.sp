@@ -81,6 +81,8 @@ let held = 0
 let hold_c = 0
 let readout_uv = 0
 let readout_full_uv = 0
+let outs_open = 0
+let outr_open = 0
 
 * Check the operating point of the poly resistors
 op
@@ -139,6 +141,8 @@ alter @iprobe_hold[acmag] = 1
 op
 let gate_dc = v(xdut.gate)
 let hold_open = v(xdut.hold)
+let outs_open = v(xdut.outs)
+let outr_open = v(xdut.outr)
 if gate_dc > 0.1 | abs(hold_open - held) > 2m
   echo "error: the hold node is not at its held level with the switch open"
   quit 1
@@ -183,6 +187,9 @@ let held_rail_mv = held_uv / diff_gain / 1000
 let window_ps = window * 1e12
 let hold_ff = hold_c * 1e15
 let island_pf = island_c * 1e12
+echo "held_v = $&held"
+echo "outs_v = $&outs_open"
+echo "outr_v = $&outr_open"
 echo "diff_gain = $&diff_gain"
 echo "follower_gain = $&follower_gain"
 echo "window_ps = $&window_ps"

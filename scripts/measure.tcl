@@ -40,6 +40,14 @@ proc measure::read_columns {path ncols} {
     return $rows
 }
 
+# Read a whole text file
+proc measure::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Interpolate linearly at each requested instant
 proc measure::interp {times values at_times} {
     set count [llength $times]
@@ -472,4 +480,145 @@ proc measure::enter_run_folder {} {
         error "SIGNOFF_DIR is not set, so the run folder is unknown"
     }
     cd $::env(SIGNOFF_DIR)
+}
+
+# Run one ngspice deck in a folder of its own and keep its log
+# The deck runs in that folder, so files it writes land beside its log.
+proc measure::run_deck {folder name text message} {
+    set path [file join $folder $name]
+    file mkdir $path
+    set channel [open [file join $path $name.sp] w]
+    puts $channel $text
+    close $channel
+    puts $message
+    flush stdout
+    set here [pwd]
+    cd $path
+    set failed [catch {exec ngspice -b $name.sp >& $name.log << {}} result]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $name: [string range $result 0 300]"
+    }
+    set channel [open [file join $path $name.log] r]
+    set log [read $channel]
+    close $channel
+    if {[regexp -line {^(error|Error).*$} $log line]} {
+        error "$name: $line"
+    }
+    return $path
+}
+
+# Read the figures that a deck printed as name = value
+proc measure::deck_figures {path name names} {
+    set channel [open [file join $path $name.log] r]
+    set log [read $channel]
+    close $channel
+    set result {}
+    foreach figure $names {
+        if {![regexp -line "^$figure = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
+            error "$name printed no $figure"
+        }
+        dict set result $figure $value
+    }
+    return $result
+}
+
+# Width of an S-curve of decisions over an evenly spaced input ramp
+# The trip point sits where the count of zeros below it ends. For Gaussian
+# noise of sigma, a ramp of step delta leaves 2 sigma / (delta sqrt(2 pi))
+# decisions on the wrong side of the trip point, which gives sigma.
+proc measure::scurve {inputs decisions} {
+    set count [llength $inputs]
+    if {$count != [llength $decisions]} {
+        error "scurve: [llength $decisions] decisions for $count inputs"
+    }
+    if {$count < 100} {
+        error "scurve: $count decisions, at least 100 needed"
+    }
+    set pairs {}
+    foreach input $inputs decision $decisions {
+        if {![string is double -strict $input]} {
+            error "scurve: not a number: $input"
+        }
+        if {$decision ni {0 1}} {
+            error "scurve: decision is not 0 or 1: $decision"
+        }
+        lappend pairs [list $input $decision]
+    }
+    set pairs [lsort -real -index 0 $pairs]
+    set low [lindex $pairs 0 0]
+    set high [lindex $pairs end 0]
+    set delta [expr {($high - $low) / ($count - 1)}]
+    if {$delta <= 0} {
+        error "scurve: the inputs do not span a ramp"
+    }
+
+    # Turn a falling curve into a rising one
+    set ones [tcl::mathop::+ {*}[lmap pair $pairs {lindex $pair 1}]]
+    set lower_half [tcl::mathop::+ {*}[lmap pair [lrange $pairs 0 [expr {$count / 2 - 1}]] {lindex $pair 1}]]
+    set rising [expr {2 * $lower_half < $ones}]
+    if {!$rising} {
+        set pairs [lmap pair $pairs {list [lindex $pair 0] [expr {1 - [lindex $pair 1]}]}]
+        set ones [expr {$count - $ones}]
+    }
+    set zeros [expr {$count - $ones}]
+    if {$zeros == 0 || $ones == 0} {
+        error "scurve: every decision is the same"
+    }
+
+    # Count the decisions on the wrong side of the trip point
+    set trip [expr {$low + ($zeros - 0.5) * $delta}]
+    set wrong 0
+    foreach pair $pairs {
+        lassign $pair input decision
+        if {($input > $trip && $decision == 0) || ($input < $trip && $decision == 1)} {
+            incr wrong
+        }
+    }
+    set sigma [expr {$wrong * $delta * sqrt(acos(-1) / 2)}]
+    if {$wrong < 10} {
+        error "scurve: $wrong decisions on the wrong side, too few to give a width"
+    }
+    if {$trip - 3 * $sigma < $low || $trip + 3 * $sigma > $high} {
+        error "scurve: the ramp does not reach three widths either side of the trip point"
+    }
+    return [dict create trip $trip sigma $sigma wrong $wrong rising $rising]
+}
+
+# Half the span from 84 % to 16 % of a count traced against its input
+# For Gaussian noise this is sigma. The count may rise or fall with the
+# input, and each pair is an input and its count out of total.
+proc measure::count_width {curve total} {
+    if {[llength $curve] < 5} {
+        error "count_width: [llength $curve] points, at least 5 needed"
+    }
+    foreach pair $curve {
+        if {[llength $pair] != 2 || ![string is double -strict [lindex $pair 0]]
+                || ![string is integer -strict [lindex $pair 1]]} {
+            error "count_width: unreadable point: $pair"
+        }
+    }
+    set curve [lsort -real -index 0 $curve]
+    if {[lindex $curve 0 1] > [lindex $curve end 1]} {
+        set curve [lmap pair $curve {list [lindex $pair 0] [expr {$total - [lindex $pair 1]}]}]
+    }
+    set crossings {}
+    foreach fraction {0.16 0.84} {
+        set level [expr {$fraction * $total}]
+        set found {}
+        foreach previous [lrange $curve 0 end-1] next [lrange $curve 1 end] {
+            lassign $previous x0 n0
+            lassign $next x1 n1
+            if {$n0 < $level && $n1 >= $level} {
+                set found [expr {$x0 + ($x1 - $x0) * ($level - $n0) / double($n1 - $n0)}]
+                break
+            }
+        }
+        if {$found eq {}} {
+            error "count_width: the count does not cross [format %.0f $level] of $total"
+        }
+        lappend crossings $found
+    }
+    lassign $crossings lower upper
+    return [expr {($upper - $lower) / 2}]
 }

@@ -18,42 +18,13 @@ set corner $::env(SIGNOFF_CORNER)
 set vdd $::env(SIGNOFF_VDD)
 set folder $::env(SIGNOFF_DIR)
 
-# Run one ngspice deck in a folder of its own and keep its log
+# Run a deck and read its figures through the shared procedures
 proc run_deck {name text} {
-    set path [file join $::folder $name]
-    file mkdir $path
-    set channel [open [file join $path $name.sp] w]
-    puts $channel $text
-    close $channel
-    puts "model: running $name at $::corner"
-    cd $path
-    set failed [catch {exec ngspice -b $name.sp >& $name.log << {}} message]
-    cd $::root
-    if {$failed} {
-        error "model: ngspice failed on $name: [string range $message 0 300]"
-    }
-    set channel [open [file join $path $name.log] r]
-    set log [read $channel]
-    close $channel
-    if {[regexp -line {^(error|Error).*$} $log line]} {
-        error "model: $name: $line"
-    }
-    return $path
+    return [measure::run_deck $::folder $name $text "model: running $name at $::corner"]
 }
 
-# Read the figures that a deck printed as name = value
 proc figures {path name names} {
-    set channel [open [file join $path $name.log] r]
-    set log [read $channel]
-    close $channel
-    set result {}
-    foreach figure $names {
-        if {![regexp -line "^$figure = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
-            error "model: $name printed no $figure"
-        }
-        dict set result $figure $value
-    }
-    return $result
+    return [measure::deck_figures $path $name $names]
 }
 
 # Deck of the blocks that set the parameters
