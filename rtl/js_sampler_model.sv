@@ -17,6 +17,8 @@ module js_sampler_model #(
     parameter real BUFFER_GAIN     = 0.85,
     parameter real BUFFER_SHIFT    = 0.0,
     parameter real OFFSET          = 0.0,
+    parameter real DECISION_NOISE  = 0.0,
+    parameter int  SEED            = 1,
     parameter real STEP            = 1e-12
 ) (
     input  real  vrail,
@@ -46,6 +48,7 @@ module js_sampler_model #(
     logic closed;
     logic averaging;
     logic started;
+    integer noise_seed;
 
     initial begin
         source      = 0.0;
@@ -62,6 +65,7 @@ module js_sampler_model #(
         averaging   = 1'b0;
         started     = 1'b0;
         cmp_out     = 1'b0;
+        noise_seed  = SEED;
     end
 
     // Find the window of the aperture around the sampling instant
@@ -131,6 +135,12 @@ module js_sampler_model #(
     end
 
     // Decide on the rising comparator clock, and keep the decision through reset
-    always @(posedge cmp_clk) cmp_out = (hold > vref + OFFSET);
+    // The decision noise is drawn in microvolt steps, because $dist_normal
+    // returns an integer.
+    always @(posedge cmp_clk) begin : decide
+        real noise;
+        noise = DECISION_NOISE * $dist_normal(noise_seed, 0, 1000000) * 1e-6;
+        cmp_out = (hold + noise > vref + OFFSET);
+    end
 
 endmodule

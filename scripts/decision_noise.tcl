@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 set root [pwd]
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_SEED} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_VDD SIGNOFF_SEED} {
     if {![info exists ::env($name)]} {
         error "decision_noise: $name is not set"
     }
@@ -21,9 +21,10 @@ set gate_step 1e-3
 set noise_window 1.5e-9
 
 # Bias and frequency at which each device's channel noise is read
-# 1 GHz lies above the flicker corner of every device here and inside the
-# comparator's integration band.
-set probe_bias 0.6
+# Gate and drain sit at half the supply, where the input and latch devices
+# conduct at every corner. 1 GHz lies above the flicker corner of every
+# device here and inside the comparator's integration band.
+set probe_bias [expr {$::env(SIGNOFF_VDD) / 2}]
 set probe_frequency 1e9
 
 proc say {message} {
@@ -84,8 +85,10 @@ set map [list HEADER $::env(SIGNOFF_HEADER) NETLIST $::env(SIGNOFF_NETLIST) \$RO
 
 # Read each device's channel noise against its gm from .noise
 # Each copy sits with gate and drain at the probe bias from its source, and
-# its drain sees a noiseless 100 ohm. gamma is the drain noise density over
-# 4 k T gm, taken from the gain and the drain impedance at the probe frequency.
+# its drain sees a noiseless 100 ohm. gamma is the drain noise density, the
+# output noise over the drain impedance at the probe frequency, over 4 k T
+# gm. gm comes from the operating point, because at 1 GHz the gate-drain
+# capacitance adds to the AC gain of a weakly conducting device.
 set probe "decision_noise: channel noise of the comparator's devices\n\n.include HEADER\n"
 set analyses {}
 set count 0
@@ -100,11 +103,9 @@ foreach device $noisy {
     append probe "rload$count supply$count drain$count 100 noisy=0\n"
     append probe "iprobe$count 0 drain$count dc 0 ac 0\n"
     append probe "xdevice$count drain$count gate$count 0 0 $model $sizes\n"
-    append analyses [string map [list N $count] {
-alter @vgateN[acmag] = 1
-ac lin 1 FREQ FREQ
-let gainN = abs(v(drainN))
-alter @vgateN[acmag] = 0
+    append analyses [string map [list N $count MODEL [string tolower $model]] {
+op
+let gmN = @m.xdeviceN.mMODEL[gm]
 alter @iprobeN[acmag] = 1
 ac lin 1 FREQ FREQ
 let impedanceN = abs(v(drainN))
@@ -112,13 +113,13 @@ alter @iprobeN[acmag] = 0
 noise v(drainN) vgateN lin 2 FREQ FREQ2
 setplot previous
 let densityN = onoise_spectrum[0]^2
-let gammaN = densityN / (4 * KT * impedanceN * gainN)
+let gammaN = densityN / (4 * KT * impedanceN^2 * gmN)
 echo "gammaN = $&gammaN"
 }]
 }
 set declarations {}
 for {set k 1} {$k <= $count} {incr k} {
-    append declarations "let gain$k = 0\nlet impedance$k = 0\nlet density$k = 0\nlet gamma$k = 0\n"
+    append declarations "let gm$k = 0\nlet impedance$k = 0\nlet density$k = 0\nlet gamma$k = 0\n"
 }
 set analyses [string map [list FREQ2 [expr {1.01 * $probe_frequency}] FREQ $probe_frequency \
     KT [expr {$boltzmann * $kelvin}]] $analyses]

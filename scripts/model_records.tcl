@@ -1,6 +1,7 @@
 # Long records of the sampler model
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts measure.tcl]
 cd $root
 
 if {$argc != 1 || [lindex $argv 0] ni {calibration droop}} {
@@ -19,6 +20,8 @@ set calibration_low 0.28
 set calibration_high 0.42
 set calibration_step 0.01
 set calibration_resolution 50e-6
+set curve_span 3e-3
+set curve_step 0.25e-3
 set clock_after_fall 1e-9
 set half_count 128
 set droop_limit 2e-3
@@ -49,13 +52,6 @@ set names [dict keys $defaults]
 proc say {message} {
     puts "model_records: $message"
     flush stdout
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Check that a model run is newer than the model, its bench and the netlists
@@ -116,7 +112,9 @@ proc parameters {corner} {
     }
     set values $::defaults
     set given {}
-    foreach line [split [read_text $path] \n] {
+    dict set values DECISION_NOISE [decision_noise $corner]
+    lappend given DECISION_NOISE
+    foreach line [split [measure::read_text $path] \n] {
         if {[string trim $line] eq {}} {
             continue
         }
@@ -142,12 +140,60 @@ proc parameters {corner} {
     return $values
 }
 
+# Read each corner's temperature from the locked limits
+proc corner_temperatures {} {
+    set text [measure::read_text signoff/jelly_strobe.limits.toml]
+    set temperatures {}
+    foreach block [lrange [split [string map {{[[corner]]} \x01} $text] \x01] 1 end] {
+        if {[regexp {name\s*=\s*"(\w+)"} $block -> name] && [regexp {\ntemp\s*=\s*(-?[0-9.]+)} $block -> temp]} {
+            dict set temperatures $name $temp
+        }
+    }
+    return $temperatures
+}
+
+# Take the decision noise at the hold node from a decision_noise bench run
+# The bench runs at the corner's own temperature, not at the 100 C of the
+# noise rows, so the model's curve has the corner's width.
+proc decision_noise {corner} {
+    set temperatures [corner_temperatures]
+    if {![dict exists $temperatures $corner]} {
+        error "the locked limits give no temperature for $corner"
+    }
+    set temp [dict get $temperatures $corner]
+    set run [file join build model_records $corner-decision]
+    set logs [glob -nocomplain [file join $run spec decision_noise * command.log]]
+    set path [lindex $logs 0]
+    if {[llength $logs] != 1 || ![fresh $path] || [file mtime $path] < [file mtime scripts/decision_noise.tcl]
+            || [file mtime $path] < [file mtime benches/comparator_noise.sp]} {
+        say "running the decision_noise bench at $corner, $temp C, into $run"
+        set command [list signoff sim signoff/jelly_strobe.toml decision_noise --corner $corner \
+            --at temp=$temp --out $run -j 1]
+        lassign [relay $command "$corner: "] failed output
+        if {$failed} {
+            error "the decision_noise bench failed at $corner: $output"
+        }
+        set logs [glob -nocomplain [file join $run spec decision_noise * command.log]]
+        if {[llength $logs] != 1} {
+            error "the decision_noise bench at $corner left [llength $logs] command logs in $run"
+        }
+        set path [lindex $logs 0]
+    } else {
+        say "using the decision_noise bench run at $corner in $run"
+    }
+    if {![regexp -line {^decision_noise_hold_mv = (\S+)$} [measure::read_text $path] -> value]
+            || ![string is double -strict $value] || $value <= 0} {
+        error "$path: no decision_noise_hold_mv"
+    }
+    return [expr {$value * 1e-3}]
+}
+
 # Name the view of a run from the cells that signoff gave it
 proc view {path} {
     if {![file exists $path]} {
         error "$path: no such file"
     }
-    if {[regexp -line {^\* \S+, extracted by} [read_text $path]]} {
+    if {[regexp -line {^\* \S+, extracted by} [measure::read_text $path]]} {
         return "extracted core"
     }
     return "schematic"
@@ -165,7 +211,8 @@ proc compile {corner values} {
     set flags [list -DMODEL_PARAMETERS=[join $overrides ,]]
     if {$::record eq "calibration"} {
         lappend flags -P$top.SWEEP_LOW=$::calibration_low -P$top.SWEEP_HIGH=$::calibration_high \
-            -P$top.SWEEP_STEP=$::calibration_step -P$top.RESOLUTION=$::calibration_resolution
+            -P$top.SWEEP_STEP=$::calibration_step -P$top.RESOLUTION=$::calibration_resolution \
+            -P$top.CURVE_SPAN=$::curve_span -P$top.CURVE_STEP=$::curve_step
         set sources [list rtl/js_sampler_model.sv rtl/js_counter.sv tb/$top.sv]
     } else {
         set sources [list rtl/js_sampler_model.sv tb/$top.sv]
@@ -191,12 +238,20 @@ proc calibration_figures {corner lines values} {
     set held {}
     set trip {}
     set bracket {}
+    set tracing 0
+    set curve {}
     foreach line $lines {
         if {[regexp {^calibration: error, (.*)$} $line -> message]} {
             error $message
-        } elseif {[regexp {^calibration: vref_mv = \S+ ones = \d+ hold_mv = (\S+)$} $line -> level]} {
+        } elseif {$line eq "calibration: curve"} {
+            set tracing 1
+        } elseif {[regexp {^calibration: vref_mv = (\S+) ones = (\d+) hold_mv = (\S+)$} $line -> vref ones level]} {
             incr points
-            set held $level
+            if {$tracing} {
+                lappend curve [list $vref $ones]
+            } else {
+                set held $level
+            }
         } elseif {[regexp {^calibration: trip_mv = (\S+)$} $line -> level]} {
             set trip $level
         } elseif {[regexp {^calibration: bracket_mv = (\S+)$} $line -> level]} {
@@ -212,8 +267,10 @@ proc calibration_figures {corner lines values} {
     }
     set difference [expr {$trip - $predicted}]
     set status [expr {abs($difference) <= 2 * $bracket ? "agrees" : "differs"}]
+    set width [measure::count_width $curve 256]
     return [dict create points $points trip $trip held $held predicted $predicted \
-        droop $droop difference $difference status $status]
+        droop $droop difference $difference status $status width $width \
+        noise [expr {[dict get $values DECISION_NOISE] * 1e3}]]
 }
 
 # Read the figures of one droop record
@@ -229,7 +286,7 @@ proc droop_figures {corner lines values} {
     set times {}
     set held {}
     set output {}
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [measure::read_text $path] \n] {
         if {[string trim $line] eq {}} {
             continue
         }
@@ -335,6 +392,7 @@ foreach corner $corners {
         dict with figures {
             say [format "%s: trip_mv = %.3f predicted_mv = %.3f difference_mv = %.3f droop_before_decision_mv = %.3f, %s" \
                 $corner $trip $predicted $difference $droop $status]
+            say [format "%s: curve width_mv = %.3f decision_noise_mv = %.3f" $corner $width $noise]
         }
     } else {
         set line "$corner:"
@@ -412,7 +470,16 @@ proc calibration_section {} {
         [format %.0f [expr {$::calibration_step * 1e3}]] mV until the count falls below\
         $::half_count, and the last step is halved down to\
         [format %.2f [expr {$::calibration_resolution * 1e3}]] mV. The 50 % point is\
-        interpolated in the last bracket.\n\n"
+        interpolated in the last bracket. The count is then traced\
+        [format %.1f [expr {$::curve_span * 1e3}]] mV either side of that point in\
+        [format %.2f [expr {$::curve_step * 1e3}]] mV steps, and the curve width is\
+        half the span from 84 % to 16 % of the count, which is sigma for Gaussian noise.\n\n"
+    append text "The model draws a Gaussian decision noise of DECISION_NOISE rms at the hold\
+        node, seeded, at each CMP_CLK rise. DECISION_NOISE is the decision path's total\
+        noise at the hold node from the ``decision_noise`` bench at the same corner\
+        (the compare readout estimate and the held sample, with the comparator's own\
+        noise from its S-curve), in build/model_records/CORNER-decision. The curve width\
+        should come out near it, within the binomial scatter of 256 strobes a point.\n\n"
     append text "The model decides on hold > VREF + OFFSET, so its parameters predict the\
         50 % point at ISLAND_LEVEL + PEDESTAL - OFFSET. The held level keeps moving at\
         DROOP_RATE from the end of the aperture to the CMP_CLK rise, and that change is\
@@ -427,11 +494,13 @@ proc calibration_section {} {
         }
         dict with figures {
             lappend rows [list $corner [expr {$points * 256}] [format %.3f $trip] [format %.3f $predicted] \
-                [format %.3f $difference] [format %.3f $droop] [format %.3f $held] $status]
+                [format %.3f $difference] [format %.3f $droop] [format %.3f $held] $status \
+                [format %.3f $noise] [format %.3f $width]]
         }
     }
     append text [table {Corner {Counted strobes} {50 % point (mV)} {Predicted (mV)} {Difference (mV)}
-        {Droop before the decision (mV)} {Held level at the decision (mV)} Status} $rows]
+        {Droop before the decision (mV)} {Held level at the decision (mV)} Status
+        {DECISION_NOISE (mV)} {Curve width (mV)}} $rows]
     append text \n[failure_text]
     append text [droop_rate_text]
     append text "The record was made with\n\n.. code-block:: sh\n\n   make model-calibration\n\n"
@@ -520,7 +589,7 @@ set titles {calibration {Offset calibration} droop Droop}
 set sections [dict create]
 if {[file exists $document]} {
     set current {}
-    set lines [split [read_text $document] \n]
+    set lines [split [measure::read_text $document] \n]
     for {set k 0} {$k < [llength $lines]} {incr k} {
         set line [lindex $lines $k]
         set under [lindex $lines [expr {$k + 1}]]

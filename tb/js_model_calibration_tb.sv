@@ -11,7 +11,9 @@ module js_model_calibration_tb #(
     parameter real SWEEP_LOW  = 0.28,
     parameter real SWEEP_HIGH = 0.42,
     parameter real SWEEP_STEP = 0.01,
-    parameter real RESOLUTION = 50e-6
+    parameter real RESOLUTION = 50e-6,
+    parameter real CURVE_SPAN = 3e-3,
+    parameter real CURVE_STEP = 0.25e-3
 );
 
     // Compare mode at 100 MHz, times in ps within each strobe period
@@ -157,6 +159,13 @@ module js_model_calibration_tb #(
         level = below + (above - below) * (below_count - HALF) / (below_count - above_count);
         $display("calibration: trip_mv = %.4f", level * 1e3);
         $display("calibration: bracket_mv = %.4f", (above - below) * 1e3);
+
+        // Trace the count about the half count, where the decision noise shows
+        middle = level;
+        points = $rtoi(CURVE_SPAN / CURVE_STEP + 0.5);
+        $display("calibration: curve");
+        for (int k = -points; k <= points; k++)
+            count_at(middle + k * CURVE_STEP, count);
         $finish;
     end
 
