@@ -284,6 +284,67 @@ systematic offset of 4 to 14 mV over the corners, mostly from the comparator's k
 onto the floating hold node (``testmode`` bench, trip_offset_mv). Calibration
 removes it. The spread over mismatch is the offset row below.
 
+The offset sigma comes mostly from three matched pairs. Referred to the hold
+node at tt, by hand from the kit's matching coefficients, the followers
+(pfet_01v8_lvt W 40 L 0.35) give 4.15 mV, the comparator's input pair
+(nfet_01v8_lvt W 16 L 0.5) 2.96 mV and the follower current sources
+(pfet_01v8 W 60 L 0.5) 1.81 mV, a root sum of 5.41 mV. The 30-sample
+``offset`` runs read 5.13 to 5.23 mV at the four corners.
+
+Decision noise
+~~~~~~~~~~~~~~
+
+Each comparator decision carries noise of its own on top of the held
+sample's. The ``decision_noise`` bench measures the comparator's
+input-referred noise from an S-curve of 800 decisions, with seeded noise
+currents across its input and latch devices sized from each device's .noise.
+The figures below are at 100 C, from the sign-off run named under
+Characteristics, and each is good to about 13 % from the count of decisions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Noise per decision, rms
+     - tt
+     - ss_hot
+     - ff_hot
+   * - Comparator, at its inputs (OUTS minus OUTR)
+     - 401 uV
+     - 438 uV
+     - 388 uV
+   * - Comparator, referred to the rail
+     - 1.75 mV
+     - 1.90 mV
+     - 1.72 mV
+   * - Compare readout and held sample (``noise_compare``), at the rail
+     - 1.36 mV
+     - 1.29 mV
+     - 1.42 mV
+   * - Whole decision path, at the rail
+     - 2.22 mV
+     - 2.29 mV
+     - 2.23 mV
+   * - Whole decision path, at the hold node
+     - 0.55 mV
+     - 0.57 mV
+     - 0.55 mV
+
+The specification's 1.5 mV noise limit bounds the held-sample path, which
+meets it on both readouts. The whole decision path does not, and the
+comparator's own noise is the largest part. Over 256 strobes the count
+against VREF follows a cumulative Gaussian whose sigma is the decision path's
+noise at the hold node, so the curve is about 0.55 to 0.57 mV wide rather
+than sharp. The noise is symmetric and does not move the 50 % point. One
+256-strobe count scatters by 8 counts about half, which puts its 50 % point
+within about 0.08 sigma, 0.05 mV, of the true one, far inside the offset
+limit. You can read the noise itself from the 16 % and 84 % points of the
+count. In a bandwidth test each strobe phase's level is found the same way,
+so the noise widens each transition of the count but leaves its middle in
+place. The real-number model draws the decision path's noise at the hold
+node as DECISION_NOISE, taken from this bench at each corner's own
+temperature, and its calibration curve in Model long records comes out 0.48
+to 0.58 mV wide, within 8 % of the noise it draws.
+
 Real-number model
 -----------------
 
@@ -298,8 +359,9 @@ high the hold node tracks the selected node with tau1. The held value is the
 mean of the tracked level over 2 tau2, plus the pedestal, and it droops at
 DROOP_RATE until the next strobe. That window is centred tau1 after the
 effective sampling instant, because the tracked level lags the input by
-tau1. The comparator decides on the rising CMP_CLK and keeps its decision
-while CMP_CLK is low.
+tau1. The comparator decides on the rising CMP_CLK, with a Gaussian
+DECISION_NOISE added to the held level, and keeps its decision while CMP_CLK
+is low.
 
 .. list-table::
    :header-rows: 1
@@ -390,6 +452,14 @@ while CMP_CLK is low.
      - V
      - comparator-path trip point above VREF at the hold node
      - set by you, from the offset rows and test-mode calibration
+   * - DECISION_NOISE
+     - V
+     - rms noise of each decision at the hold node, drawn from a Gaussian at the CMP_CLK rise
+     - ``decision_noise`` bench, 0 by default
+   * - SEED
+     - 
+     - seed of the decision noise
+     - set by you, 1 by default
    * - STEP
      - s
      - internal time step, 1 ps by default
@@ -400,9 +470,10 @@ each corner, writes these parameters to ``model_parameters.txt`` in its run
 folder, and runs the model and the transistors through the same
 equivalent-time step. The model leaves out what its equations do not hold:
 the follower's settling after the switch opens, the comparator's kickback,
-noise, mismatch, and the memory of a hold node that did not settle while
-STROBE was high. Records too long for CI, the test-mode offset calibration
-and a 10 us hold, run on the model and are kept in Model long records.
+noise other than the decision noise, mismatch, and the memory of a hold
+node that did not settle while STROBE was high. Records too long for CI,
+the test-mode offset calibration and a 10 us hold, run on the model and are
+kept in Model long records.
 
 Counter implementation
 ----------------------
@@ -559,6 +630,20 @@ mismatch come from 30 fixed-seed mismatch samples at each corner named.
      - \-
      - 1.42 mV
      - noise_compare
+   * - Comparator noise at its inputs, from an S-curve
+     -
+     - 401 uV
+     - 438 uV
+     - \-
+     - 388 uV
+     - decision_noise
+   * - Rail-referred noise per decision, whole compare path
+     - goal 1.5 mV, missed
+     - 2.22 mV
+     - 2.29 mV
+     - \-
+     - 2.23 mV
+     - decision_noise
    * - Bias resistor noise below 10 kHz in .noise
      - at least 1 uV
      - 11.4 uV
@@ -711,6 +796,47 @@ the sampling edge was held up to 4.8 % high at ff_hot, because the follower
 output still settled after the switch opened and moved the hold node through
 the follower's gate capacitance. With the resistor both paths stay within
 1.7 % of their settled step.
+
+The resistor has a cost when the rail itself has a source impedance. With
+the 50 ohm source of the reconstruction row, the rail sees about 100 ohm
+into C1 in series with the island, a pole of 112 ps at tt and 141 ps at
+ss_hot, against 57 and 65 ps without the resistor. A single pole of that
+size reads a sine of the following amplitude against its 1 MHz gain. The
+figures are computed from the ``model`` bench's tau_s, not simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sine, from a 50 ohm rail
+     - tt, with resistor
+     - tt, without
+     - ss_hot, with resistor
+     - ss_hot, without
+   * - 250 MHz
+     - 0.985
+     - 0.996
+     - 0.976
+     - 0.995
+   * - 500 MHz
+     - 0.943
+     - 0.984
+     - 0.914
+     - 0.980
+
+The resistor stays, because the follower lag that it hides remains. Three
+attempts to remove that lag at its cause are recorded in the design notes.
+
+Departure from the specification
+--------------------------------
+
+The specification biases the attenuator through res_xhigh_po. Each attenuator
+uses four 177 um segments of res_high_po_0p35 (0.7 Mohm) instead, because
+ngspice gives res_xhigh_po no thermal noise in .noise and no temperature
+coefficient, so neither the noise rows nor the high-pass corner over
+temperature could be judged with it. The cost is poly length, about 1.4 mm
+for the rail and tester attenuators together against about 0.25 mm of
+res_xhigh_po for the same resistance. The buffer's mirror gate filter keeps
+res_xhigh_po, and the ``noise`` bench adds its noise on HOLD_OUT from kT/C.
 
 Stability and start-up
 ----------------------

@@ -6,6 +6,231 @@ the fix taken. Figures are at tt unless a corner is named, from the bench
 named in the entry. Entries made before the core was drawn are schematic
 view. Later entries name the extracted core where the drawn leaves took part.
 
+Budget of the sampling core
+---------------------------
+
+The slow-corner bandwidth, the two noise rows, the offset and the held level
+all hang on the hold capacitance and on the load that the follower drives on
+OUTS. This budget was written before the attempts below, from hand figures
+and single runs, and each attempt was judged against it.
+
+The bandwidth follows the datasheet's formula, sinc(w tau2) / (sinc(w tau2) +
+j w tau1) / (1 + j w tau_s). The source pole tau_s is the tester's 50 ohm
+with C1 in series with the rest of the island, and the ratio row needs
+C1 = (C2 + C_hold + C_parasitic) / 3. The attenuator_sweep row needs the
+island to stay about ten times the switched capacitance, so C1 and C2 scale
+with the hold capacitor. tau1 is the mux and switch into the hold node, whose
+capacitance is the 400 fF MIM plus about 71 fF of follower gate, switch and
+wiring (472 fF at tt, ``noise_compare`` bench).
+
+.. list-table:: Bandwidth terms at the slow corners, extracted core
+   :header-rows: 1
+
+   * - Term
+     - ss_hot
+     - ss_cold
+     - Scales with
+   * - Source pole tau_s
+     - 64.5 ps
+     - 64.5 ps
+     - C1, so the hold capacitor
+   * - Tracking time constant tau1
+     - 47.8 ps
+     - 38.3 ps
+     - hold capacitor plus 71 fF
+   * - Aperture tau2
+     - 15.5 ps
+     - 12.4 ps
+     - edge driver only
+   * - Formula with all three
+     - 1.81 GHz
+     - 1.96 GHz
+     -
+   * - Formula without tau_s
+     - 3.27 GHz
+     - 4.09 GHz
+     -
+   * - Formula without tau1
+     - 2.47 GHz
+     - 2.47 GHz
+     -
+   * - Formula without tau2
+     - 1.82 GHz
+     - 1.97 GHz
+     -
+   * - Transistors, ``bandwidth`` bench
+     - 1.77 GHz
+     - 1.88 GHz
+     -
+   * - Extraction and the rest, transistors over formula
+     - -2.3 %
+     - -4.2 %
+     -
+   * - Schematic buffer with its extracted wiring as an allowance
+     - 1.80 GHz
+     - 1.90 GHz
+     -
+
+tau_s, tau1 and tau2 are from the ``model`` bench and the transistor figures
+from the ``bandwidth`` bench of the sign-off run named in the datasheet. The
+formula values were computed with ``aperture::formula``, and the last row
+is the screen that the attempts below started from. At ss_hot the source
+pole alone would allow 2.47 GHz and tau1 alone 3.27 GHz, so both must
+shrink, and tau2 costs less than 1 %.
+
+.. list-table:: The same terms against the hold capacitor, with the attenuator scaled to keep the ratio and the sweep error
+   :header-rows: 1
+
+   * - Hold capacitor
+     - 400 fF
+     - 350 fF
+     - 300 fF
+     - 200 fF
+   * - Formula at ss_hot
+     - 1.81 GHz
+     - 2.03 GHz
+     - 2.30 GHz
+     - 3.14 GHz
+   * - Formula at ss_cold
+     - 1.96 GHz
+     - 2.20 GHz
+     - 2.49 GHz
+     - 3.40 GHz
+   * - Held-sample noise at ff_hot, 100 C, rail-referred
+     - 0.46 mV
+     - 0.49 mV
+     - 0.52 mV
+     - 0.61 mV
+   * - noise_compare at ff_hot with today's readout of 1.35 mV
+     - 1.43 mV
+     - 1.44 mV
+     - 1.45 mV
+     - 1.48 mV
+   * - Pedestal at ff_hot
+     - 90 mV
+     - 101 mV
+     - 114 mV
+     - 156 mV
+   * - Gate coupling of the follower onto the hold node
+     - 13 %
+     - 15 %
+     - 17 %
+     - 23 %
+
+This table is by hand from the 400 fF column: both poles scale with the
+hold node's capacitance, because the island follows it to keep the sweep
+error, the held-sample noise with the square root of the hold
+node's capacitance, and the pedestal and the gate coupling (about 62 fF of
+follower gate and wiring over the hold node's capacitance) inversely with
+it. By the formula a hold capacitor of about 340 fF, with its attenuator,
+reaches 2 GHz at both slow corners after the 2 to 4 % that the transistors
+lose against the formula, and the noise allows it. What the
+formula leaves out is the memory of the follower lag, which the overshoot
+rows measure and which grows as the gate coupling does.
+
+OUTS settles with about 120 ps at tt, against about 25 to 65 ps for the
+hold node. At tt the follower's output conductance is 1.27 mS and OUTS
+carries 154 fF with the gate held (AC on the extracted core): 17 fF is the
+comparator's input in reset, 20 fF the HOLD_OUT stage, 39 fF the extracted
+routes and wells, and about 78 fF the follower's own gate-source and
+gate-body capacitance to its held gate, with the current source's drain and
+the top-level wire. Only the first three are load that can be moved.
+
+.. list-table:: Noise per decision at 100 C, rail-referred, extracted core
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss_hot
+     - ff_hot
+     - Scales with
+   * - Follower pair's readout over the comparator's window
+     - 1.29 mV
+     - 1.22 mV
+     - 1.35 mV
+     - follower gm, OUTS load, window
+   * - Held sample, kT/C of hold node and island
+     - 0.44 mV
+     - 0.41 mV
+     - 0.46 mV
+     - one over the square root of the hold capacitance
+   * - Comparator's own noise, ``decision_noise`` bench
+     - 1.75 mV
+     - 1.90 mV
+     - 1.72 mV
+     - one over the square root of the input pair's gm times its window
+   * - Decision path, all three
+     - 2.22 mV
+     - 2.29 mV
+     - 2.23 mV
+     -
+   * - noise_compare, the two above
+     - 1.36 mV
+     - 1.29 mV
+     - 1.42 mV
+     -
+
+The terms are from the ``noise_compare`` and ``decision_noise`` benches of
+the sign-off run named in the datasheet. The comparator's own noise is
+measured from an S-curve of decisions (see "Comparator noise during the
+decision" under Comparator), and it is the largest term.
+
+.. list-table:: Offset sigma at the hold node by device pair, tt, from the kit's matching coefficients
+   :header-rows: 1
+
+   * - Pair
+     - Size
+     - Threshold sigma of the pair
+     - At the hold node
+   * - Followers, pfet_01v8_lvt
+     - W 40 L 0.35
+     - 4.12 mV
+     - 4.15 mV
+   * - Comparator input pair, nfet_01v8_lvt
+     - W 16 L 0.5
+     - 2.73 mV
+     - 2.96 mV
+   * - Current sources, pfet_01v8
+     - W 60 L 0.5
+     - 1.51 mV
+     - 1.81 mV
+   * - Root sum of squares
+     -
+     -
+     - 5.41 mV
+
+A follower's threshold moves OUTS by its gm over its gm plus gds, 0.93 at
+tt, and a current source's by its gm over the follower's, 1.10 at tt (both
+from an operating point of the schematic buffer). Each is then divided by
+the follower gain of 0.922 to refer it to the hold node. The latch and
+reset devices carry about 1 % of the variance. The 30-sample ``offset`` run
+of the sign-off reads 5.15 mV at tt, within the scatter of 30 samples (about
+13 %) of the 5.41 mV above. Every lever on the offset, follower or
+comparator pair area, adds load to the hold node or OUTS.
+
+.. list-table:: Held level, extracted core, ``buffer`` bench
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - Held level
+     - 0.334 V
+     - 0.347 V
+     - 0.349 V
+     - 0.314 V
+   * - Below the island's rest level
+     - 69 mV
+     - 55 mV
+     - 53 mV
+     - 90 mV
+
+The switch's channel charge and gate overlap set this pedestal. A smaller
+hold capacitor with the same switch deepens it, and the buffer and
+comparator benches already run at each corner's own held level.
+
 Buffer
 ------
 
@@ -96,6 +321,70 @@ Silent bias resistors in .noise
    divided node at tt and 100 C. The mirror's gate filter keeps res_xhigh_po,
    because it is drawn, so its noise is still added from kT/C.
 
+Follower lag against the 2 GHz stretch
+   The budget above puts the slow corners at 2 GHz with a hold capacitor of
+   about 340 fF and its attenuator, if the held sample did not remember the
+   follower lag. Three attempts by different mechanisms went after that
+   memory. Each was screened on the schematic with the drawn buffer's
+   wiring added to js_core_wires as an allowance (39 fF on OUTS, 38 fF on
+   OUTR, 3 fF on HOLD and 4.3 fF from HOLD to OUTS). With that allowance
+   the current design read 1.80 and 1.90 GHz at ss_hot and ss_cold, and its
+   rail-path overshoot at ff_hot read 1.0213 against 1.017 on the extracted
+   core, so the screen errs on the slow side. Figures are from the named
+   benches at the named corners.
+
+   The first attempt lowered the output impedance by local feedback. A
+   flipped-voltage follower has no headroom here, because its feedback pfet
+   holds the input device's drain at VDDA less one Vsg, above OUTS. A super
+   source follower was built instead: the input devices kept their size
+   with their drains on W 30 L 1 sinks of 150 uA, and nfet_01v8_lvt W 10
+   nf 2 feedback devices took the excess current from OUTS and OUTR, fed by
+   190 uA sources, with 50 fF on each drain node for 62 to 77 degrees of
+   phase margin (a loop bench written for the attempt, every corner). The
+   memory did not change (overshoot 1.0167 and 1.0178 at ff_hot for the
+   tester and rail paths), because a loop that keeps its phase margin corrects OUTS no
+   faster than the input device alone. The input device also left
+   saturation below a 0.43 V hold node at ff_hot, where the gain fell to
+   0.59, noise_compare rose to 1.97 mV and the offset sigma to 5.77 mV
+   (30 samples at tt).
+
+   The second attempt kept the plain follower and cut its time constant:
+   current sources W 36 nf 9 L 0.5 at 180 uA, followers at L 0.36 and a
+   W 10 HOLD_OUT stage. OUTS lagged a 250 MHz sine by 64 ps instead of 82 ps
+   at tt, the overshoot at ff_hot fell to 1.0089 and 1.0153, noise_compare
+   to 1.39 mV, and the offset stayed at 4.72 mV, at a cost of 0.11 mW and of
+   headroom (0.181 V against 0.297 V at ss_cold). A 300 fF hold capacitor
+   with its attenuator (C1 of three 14.15 um units, C2 of nine 12.9 um
+   units) then gave 2.30 GHz at ss_hot, but the overshoot at ff_hot rose to
+   1.027 and 1.037, and at 200 fF noise_compare reached 1.54 mV. About
+   125 fF of OUTS is wiring, follower gate and comparator input that the
+   offset row will not let shrink, and the power row allows about 210 uA a
+   side, so OUTS cannot settle much faster than about 110 ps at ff_hot,
+   while the memory grows faster than the hold capacitor shrinks.
+
+   The third attempt left OUTS alone and tried to cancel the gate charge on
+   the hold node, with a 2 kohm res_high_po in the follower's drain and
+   20 fF from the hold node to that drain. The drain of a pfet follower
+   moves with OUTS as the lag decays, not against it, so the memory grew
+   (3.1 % to 5.1 % of a rail step at ff_hot, in a single-strobe deck), and
+   the gain fell to 0.833 at ff_hot. An ideal controlled source standing
+   for an inverted image of the drain current cancelled it to 0.4 %, but
+   building one takes an nfet diode in the drain, for which there is no
+   headroom. A switched boost of about 290 uA a side while the
+   gate is high then took the memory away (0.996 and 1.004 at ff_hot), but
+   its turn-off step moved the held level down by 19 to 35 mV, the short
+   boost source lowered the follower gain with the switch closed, and
+   noise_compare read 1.502 mV and the offset sigma 6.02 mV, both over
+   their limits, before any shrink of the hold capacitor.
+
+   None of the three was taken. The hold capacitor stays at 400 fF and the
+   buffer as drawn, and the stretch row stands in ``signoff/pending`` with
+   its best figure. The second attempt's buffer is the best starting point
+   for a later redesign, because it widened every margin it touched except
+   headroom and power. The rail input resistor stays for the reason it was
+   added: the lag remains, and without the resistor the rail-path overshoot
+   read 1.035 at tt and 1.048 at ff_hot.
+
 Comparator
 ----------
 
@@ -118,6 +407,70 @@ Kickback on the HOLD_OUT read
    about 30 mV, and HOLD_OUT was still settling when it was read. The held sample
    is therefore read with the comparator idle in reset, and the comparator is
    clocked only in compare mode.
+
+Comparator noise during the decision
+   ``noise_compare`` leaves out the comparator's own noise while it
+   decides, because ngspice devices are silent in a transient and a
+   clocked latch has no operating point for .noise. The ``decision_noise``
+   bench measures it. It reads each input and latch device's channel noise
+   from its own .noise with gate and drain at half the supply, as gamma
+   over 4 k T gm (0.85 to 2.0 over the corners), and places a seeded noise
+   current of density 4 k T gamma gm across that device's channel in a
+   transient, with gm taken at every instant from two copies of the device
+   that follow its terminal voltages. 800 decisions over a slow ramp of
+   OUTR about the trip point give an S-curve, and its width, from the count
+   of decisions on the wrong side of the trip point, is the input-referred
+   noise. At 100 C the comparator reads 401, 438 and 388 uV at its inputs
+   (tt, ss_hot, ff_hot), which is 1.72 to 1.90 mV at the rail, close to
+   the hand estimate of about 350 uV from sqrt(4 k T gamma / (gm T)). The
+   decision path then totals 2.22 to 2.29 mV at the rail against the 1.29
+   to 1.42 mV of ``noise_compare``. Each width rests on 62 to 70 decisions on
+   the wrong side, so it is good to about 13 %. The tail, reset and output
+   devices carry no source, and a device's gamma holds at the probe bias
+   only. Bringing the total under 1.5 mV would take up to about thirteen
+   times the input pair's gm times its integration time, which is a new
+   comparator, so the figure stands as a stretch row with the
+   specification's noise limit as its goal.
+
+Noise sources that stopped the decision transient
+   The first ``decision_noise`` deck stopped at the first strobe edge with
+   its step too small, with the trouble on the branch of the source that
+   forms the square root of gm. A square root of an absolute value has an
+   infinite slope at zero, where the latch devices sit in reset. The
+   source now takes the fourth root of gm squared plus a 1 nS floor, which
+   is smooth, and a 5 ps filter separates it from the noise current. It
+   then stopped at the 2 ns corner of the reference ramp, which fell on the
+   noise sources' 20 ps sample grid. Every clock edge and ramp corner now
+   sits 1.3 ps off round figures, and every noise sample half a sample time
+   off the clock's corners.
+
+Channel noise read at too weak a bias
+   The first probe of the devices' channel noise held gate and drain at
+   0.6 V and took gm from the AC gain at 1 GHz. At ss_cold and 0 C the
+   latch pfets barely conducted there, the gate-drain capacitance carried
+   most of that gain, and their gamma read 0.13, which the bench refused.
+   The probe now holds gate and drain at half the supply, where every input
+   and latch device conducts, and takes gm from the operating point. The
+   latch pfets then read 1.7 at ss_cold.
+
+Decision runs too slow for sign-off
+   With the strobed front end in the deck for the held level and noise
+   sampled every 20 ps over the whole record, 800 decisions had not
+   finished after 13 minutes at tt. The front end, whose res_xhigh_po
+   bodies had already tripled the run time of other benches, and the 67
+   fingers of the extracted follower pair add no noise in a transient, so
+   both were taken out. The command now takes the held
+   level and the follower outputs' levels from its own compare readout run
+   and drives the comparator through 1 kohm at those levels. The noise is
+   drawn only in the 1.5 ns after each clock rise, so the step grows to
+   100 ps in the reset phase. A corner now takes about three and a half
+   minutes on one thread.
+
+Trip point at the edge of the decision ramp
+   A reference ramp of 3 mV either side of the held level left the trip
+   point 1.6 mV above its middle at tt, too close to the end for three noise
+   widths, and the S-curve measurement refused it. The deck now bisects the
+   noiseless trip point first and ramps 2 mV either side of it.
 
 Sampling switch and driver
 --------------------------

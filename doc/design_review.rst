@@ -4,7 +4,8 @@ Design review
 The plan was reviewed twice, each time by reading the specification and the
 plan alone and working concrete cases through them. The first review came
 before design work. The cases of the second were then checked against the
-first-cut circuit, by the run named in the last column. The
+first-cut circuit, by the run named in the last column. A third review read
+the drawn core and the plan of the work after it. The
 table keeps every fault that was shown, its severity, the fix taken, and the
 bench or test in this repository that covers it. Benches are those of
 ``signoff/jelly_strobe.toml``. Where a bench is listed as open, its row stands in
@@ -259,3 +260,118 @@ from those runs or worked by hand from them.
        between their records. The offset row at three more corners adds
        about a quarter of the sign-off time.
      - CI run time, recorded in the design notes
+
+Review of the drawn core
+------------------------
+
+The third review took the signed-off design as netlists, benches and
+waveforms from a clean-clone sign-off run, with cases kept outside this
+repository, and the plan of the work that followed. D7 and D8 belong to the
+drawing of the front end, the comparator and the top cell, and are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The slow corners read 1.77 GHz (ss_hot) and 1.88 GHz (ss_cold) on the
+       extracted core against the 2 GHz stretch. The follower lag forced the
+       400 fF hold capacitor, which forced the 1.5 pF C1, whose pole with the
+       tester's 50 ohm is 64.5 ps at the slow corners.
+     - high
+     - A budget of bandwidth, noise, offset and held level against the hold
+       capacitance and the OUTS load, then three attempts by different
+       mechanisms: a super source follower, a lighter and faster plain
+       follower, and neutralisation of the gate charge with a switched
+       current boost as its fallback. None removed the memory within the
+       overshoot, noise, offset and power rows, so the design is unchanged
+       and the stretch stands in ``signoff/pending`` with its best figure.
+     - design notes (budget, and "Follower lag against the 2 GHz
+       stretch"), ``bandwidth`` bench (row bandwidth_stretch), pending row
+       bandwidth_stretch_figure
+   * - D2
+     - The rail input resistor met the rail overshoot row by slowing the
+       rail path, from 3.48 to 1.68 GHz at ss_hot from a 1 ohm rail, and with
+       the specification's 50 ohm source the rail sees 100 ohm.
+     - medium
+     - Kept, because the lag remains after the three attempts and without
+       the resistor the rail overshoot read 1.035 at tt and 1.048 at ff_hot.
+       Its cost with a 50 ohm rail source is in the datasheet.
+     - ``bandwidth`` bench with rail = 1 (rows bandwidth_rail and
+       bandwidth_rail_overshoot), ``reconstruct`` bench
+   * - D3
+     - The comparator's own noise during the decision is counted nowhere. By
+       hand it is about 350 uV at OUTS at 100 C, so the decision path totals
+       about 2 mV at the rail.
+     - high
+     - noise_compare is kept as defined. The ``decision_noise`` bench
+       measures the comparator's input-referred noise from an S-curve of
+       decisions with seeded noise sources sized from the devices' .noise,
+       and the decision path's total. Both are in the datasheet, and the
+       model draws the total at the hold node as DECISION_NOISE. The total
+       exceeds 1.5 mV, which the specification does not bound, and the
+       comparator is not redesigned here.
+     - ``decision_noise`` bench (stretch row decision_noise, pending row
+       decision_noise_figure), ``make model-calibration``
+   * - D4
+     - The offset budget is the followers', with 5.13 to 5.23 mV against
+       6 mV, and every lever on it loads the hold node or OUTS.
+     - medium
+     - The offset by device pair is in the budget, 5.41 mV by hand against
+       5.15 mV from 30 samples at tt, and the contributors are in the
+       datasheet. No attempt was taken that traded bandwidth for offset.
+     - ``offset`` bench (rows offset and offset_corners)
+   * - D5
+     - The buffer's gate filter is res_xhigh_po, which ngspice leaves silent
+       in .noise.
+     - low
+     - The ``noise`` bench adds the filter's kT/C on HOLD_OUT at its measured
+       gain, 27 to 33 uV on HOLD_OUT at 100 C, which the noise row's 1.02 to
+       1.11 mV at the rail includes, and the ``noise_compare`` deck states that the filter drives
+       both current sources alike and cancels in OUTS minus OUTR.
+     - ``noise`` bench (row noise), ``noise_compare`` bench
+   * - D6
+     - buffer_gain (0.909 against 0.9 at ff_hot) and attenuator_sweep (9.0 %
+       against 10 %) have the thinnest margins.
+     - low
+     - No change was taken that narrows them, and the README's results give
+       each row's margin.
+     - ``buffer`` and ``attenuator`` benches
+   * - D7
+     - The attenuators, mux, rail resistor and comparator are schematics with
+       estimated wire loads, with no top cell, pins or LEF, so the match of
+       the two attenuators has never been drawn.
+     - high
+     - Open: the front end, the comparator and the top cell with its LEF
+       are drawn in the work that follows.
+     - open
+   * - D8
+     - Once the attenuator and mux carry layout keys, the two circuit faults
+       patch schematics that no row simulates.
+     - high
+     - Open: both faults move to the layout script when the front end is
+       drawn.
+     - open
+   * - D9
+     - The specification biases the attenuator through res_xhigh_po, while
+       the attenuator uses res_high_po, and only the design notes said so.
+     - medium
+     - The README and the datasheet state the departure, its reason (ngspice
+       gives res_xhigh_po no noise and no temperature coefficient) and its
+       cost in poly length.
+     - README, datasheet
+   * - D10
+     - A smaller hold capacitor deepens the pedestal, and halving it would
+       put the held level near 0.21 V at ff_hot, below what the buffer and
+       comparator benches covered.
+     - medium
+     - Every attempt reported its held level at each corner. The hold
+       capacitor is unchanged, so the held level stays at 0.31 to 0.35 V,
+       and the buffer and comparator benches run at each corner's own held
+       level.
+     - ``buffer`` and ``comparator`` benches

@@ -6,7 +6,9 @@ The real-number model of the sampling path (js_sampler_model) and the counter (j
 Offset calibration
 ------------------
 
-The calibration is run as in test mode. TEST_SEL is high, VTEST is quiet at 0.9 V, and STROBE and CMP_CLK run at 100 MHz in compare mode (STROBE high for 1 ns, CMP_CLK high from 2 ns to 6 ns of each period). js_counter counts 256 decisions at each VREF point. VREF is stepped up from 280 mV by 10 mV until the count falls below 128, and the last step is halved down to 0.05 mV. The 50 % point is interpolated in the last bracket.
+The calibration is run as in test mode. TEST_SEL is high, VTEST is quiet at 0.9 V, and STROBE and CMP_CLK run at 100 MHz in compare mode (STROBE high for 1 ns, CMP_CLK high from 2 ns to 6 ns of each period). js_counter counts 256 decisions at each VREF point. VREF is stepped up from 280 mV by 10 mV until the count falls below 128, and the last step is halved down to 0.05 mV. The 50 % point is interpolated in the last bracket. The count is then traced 3.0 mV either side of that point in 0.25 mV steps, and the curve width is half the span from 84 % to 16 % of the count, which is sigma for Gaussian noise.
+
+The model draws a Gaussian decision noise of DECISION_NOISE rms at the hold node, seeded, at each CMP_CLK rise. DECISION_NOISE is the decision path's total noise at the hold node from the ``decision_noise`` bench at the same corner (the compare readout estimate and the held sample, with the comparator's own noise from its S-curve), in build/model_records/CORNER-decision. The curve width should come out near it, within the binomial scatter of 256 strobes a point.
 
 The model decides on hold > VREF + OFFSET, so its parameters predict the 50 % point at ISLAND_LEVEL + PEDESTAL - OFFSET. The held level keeps moving at DROOP_RATE from the end of the aperture to the CMP_CLK rise, and that change is listed beside the difference. A corner agrees when the 50 % point lies within two final brackets of the prediction.
 
@@ -21,38 +23,48 @@ The model decides on hold > VREF + OFFSET, so its parameters predict the 50 % po
      - Droop before the decision (mV)
      - Held level at the decision (mV)
      - Status
+     - DECISION_NOISE (mV)
+     - Curve width (mV)
    * - tt
-     - 3840
-     - 337.481
+     - 10240
      - 337.471
-     - 0.009
+     - 337.471
+     - -0.000
      - 0.000
      - 337.471
      - agrees
+     - 0.508
+     - 0.551
    * - ss_hot
-     - 4096
-     - 349.160
+     - 10496
+     - 349.184
      - 349.145
-     - 0.015
+     - 0.039
      - 0.000
      - 349.145
      - agrees
+     - 0.573
+     - 0.581
    * - ss_cold
-     - 4352
-     - 350.410
+     - 10752
+     - 350.411
      - 350.427
-     - -0.017
+     - -0.016
      - 0.000
      - 350.427
      - agrees
+     - 0.497
+     - 0.481
    * - ff_hot
-     - 3584
-     - 322.949
+     - 9984
+     - 322.988
      - 322.968
-     - -0.019
+     - 0.020
      - 0.001
      - 322.968
      - agrees
+     - 0.552
+     - 0.551
 
 The record was made with
 
@@ -60,7 +72,7 @@ The record was made with
 
    make model-calibration
 
-which runs ``tclsh scripts/model_records.tcl calibration`` and took 16.2 minutes on two cores.
+which runs ``tclsh scripts/model_records.tcl calibration`` and took 28.5 minutes on two cores.
 
 The model's parameters come from the model bench's runs in build/model_records/CORNER (extracted core), made with
 
@@ -146,6 +158,11 @@ The model's parameters come from the model bench's runs in build/model_records/C
      - 0 (default)
      - 0 (default)
      - 0 (default)
+   * - DECISION_NOISE
+     - 0.0005076
+     - 0.0005729
+     - 0.0004975
+     - 0.0005523
 
 Droop
 -----

@@ -13,58 +13,61 @@ jelly-strobe is an on-die equivalent-time sampler for the 1.8 V supply rail of a
 
 The leaf cells are xschem schematics in `xschem/`. The sampling core (`spice/js_core.spice`) and the top level (`spice/jelly_strobe.spice`) are SPICE netlists that instantiate the leaves, each with its wiring in a separate subcircuit. The top level also holds the rail input resistor, one square of the kit's poly, which gives the rail path the same source pole as the tester's 50 ohm. The four leaves of the core (edge driver, switch, hold capacitor and buffer) are drawn in Magic by `layout/js_core.tcl`, and sign-off simulates their capacitance-only extraction. The counter is `rtl/js_counter.sv`, with its Icarus testbenches in `tb/` and its OpenROAD flow in `flow/`. `rtl/js_sampler_model.sv` is a real-number SystemVerilog model of the sampling path, whose parameters the `model` bench takes from the blocks at each corner. The datasheet is `doc/datasheet.rst`.
 
+The specification biases the attenuator through res_xhigh_po. Each attenuator uses four 177 um segments of res_high_po_0p35 (0.7 Mohm) instead, because ngspice gives res_xhigh_po no noise in .noise and no temperature coefficient, so the noise rows and the high-pass corner over temperature could not be judged with it. The cost is poly length, about 1.4 mm for the two attenuators against about 0.25 mm of res_xhigh_po. The buffer's mirror gate filter keeps res_xhigh_po, and the `noise` bench adds its noise from kT/C.
+
 ![The drawn sampling core](doc/js_core.png)
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/jelly_strobe.toml` over the four corners of the locked limits (tt, ss_hot, ss_cold, ff_hot), which ended in SIGNOFF PASS. The view is the extracted core: the four drawn leaves (edge driver, switch, hold capacitor, buffer) are their capacitance-only Magic extractions, and the rail input resistor, attenuators, mux and comparator are schematics with junction areas and estimated wire loads. The sign-off command labels these rows "schematic", because blocks that are not drawn take part. The model rows are the real-number model with its parameters from the same run's block simulations. The worst corner is named.
+Every figure below comes from one `signoff run signoff/jelly_strobe.toml` over the four corners of the locked limits (tt, ss_hot, ss_cold, ff_hot), which ended in SIGNOFF PASS. The view is the extracted core: the four drawn leaves (edge driver, switch, hold capacitor, buffer) are their capacitance-only Magic extractions, and the rail input resistor, attenuators, mux and comparator are schematics with junction areas and estimated wire loads. The sign-off command labels these rows "schematic", because blocks that are not drawn take part. The model rows are the real-number model with its parameters from the same run's block simulations. The worst corner is named, and the margin is the distance from the worst figure to the limit in the row's unit.
 
-| Row | Limit | Worst figure | Corner | Bench |
-|---|---|---|---|---|
-| reconstruct_typical | 0.9 to 1.1 | 0.962 | tt | reconstruct |
-| reconstruct | 0.9 to 1.1 | 0.956 | ss_cold | reconstruct |
-| reconstruct_wide_strobe (6 ns strobe) | 0.9 to 1.1 | 0.960 | ss_hot | reconstruct |
-| bandwidth, tester path | at least 1 GHz | 1.77 GHz | ss_hot | bandwidth |
-| bandwidth_stretch (stretch) | at least 2 GHz | 1.77 GHz, missed | ss_hot | bandwidth |
-| bandwidth_overshoot | at most 1.02 | 1.011 | ff_hot | bandwidth |
-| bandwidth_rail, rail path from 1 ohm | at least 1 GHz | 1.68 GHz | ss_hot | bandwidth, rail=1 |
-| bandwidth_rail_overshoot | at most 1.02 | 1.017 | ff_hot | bandwidth, rail=1 |
-| model_agreement, model against transistors | at most 15 % | 5.9 % | ff_hot | model |
-| model_bandwidth, the model's own | at least 1 GHz | 1.79 GHz | ss_hot | model_only |
-| droop | at most 2 mV | 0.22 mV | ff_hot | droop |
-| noise, HOLD_OUT readout | at most 1.5 mV | 1.11 mV | ff_hot, 100 C | noise, estimate |
-| noise_compare, comparator readout | at most 1.5 mV | 1.42 mV | ff_hot, 100 C | noise_compare, estimate |
-| noise_resistors, bias resistor in .noise | at least 1 uV | 10.8 uV | ff_hot, 100 C | noise |
-| offset (sigma of 30) | at most 6 mV | 5.15 mV | tt | offset |
-| offset_corners (sigma of 30) | at most 6 mV | 5.23 mV | ss_cold | offset |
-| power | at most 1 mW | 0.770 mW | tt | power |
-| highpass_corner | at most 100 kHz | 44.4 kHz | ff_hot | attenuator |
-| hold_level | at most 0.5 V | 0.404 V | ff_hot | attenuator |
-| attenuator_ratio | 3.88 to 4.12 | 4.036 | ff_hot | attenuator |
-| attenuator_sweep | at most 10 % | 9.0 % | ff_hot | attenuator |
-| attenuator_match (30 samples) | within 1 % | 0.057 % | tt | attenuator_match |
-| aperture_slice | at most 25 ps | 15.5 ps | ss_hot | aperture |
-| aperture_ramp_check, 1 V/ns | at most 10 % | 6.1 % | ff_hot | aperture_ramp |
-| aperture_ramp_check_fast, 5 V/ns | at most 10 % | 5.7 % | ff_hot | aperture_ramp |
-| buffer_gain | at least 0.9 | 0.909 | ff_hot | buffer |
-| buffer_headroom | at least 0.15 V | 0.30 V | ss_cold | buffer |
-| comparator_delay, 1 mV | at most 1.5 ns | 0.86 ns | ss_hot | comparator |
-| comparator_delay_small, 0.1 mV | at most 1.5 ns | 0.97 ns | ss_cold | comparator |
-| powerup_current, 50 us after power-up | at most 1 % | 0.12 % | ss_cold | powerup |
-| powerup_level, 50 us after power-up | at most 0.5 mV | 0.06 mV | ss_cold | powerup |
-| testmode_count, testmode_decisions | 0 | 0 | all four | testmode |
-| testmode_switch_step | at most 15 mV | 8.9 mV | ff_hot | testmode_switch |
-| counter_bench, counter_reset | 0 | 0 | Icarus | counter_bench |
-| counter_setup | at least 0 ns | 0.486 ns | slow Liberty | counter_flow |
-| counter_hold | at least 0 ns | 0.140 ns | fast Liberty | counter_flow |
-| counter_routing | 0 | 0 | | counter_flow |
-| cosim_count, cosim_reset | 0 | 0 | all four | cosim |
+| Row | Limit | Worst figure | Corner | Margin | Bench |
+|---|---|---|---|---|---|
+| reconstruct_typical | 0.9 to 1.1 | 0.962 | tt | 0.062 | reconstruct |
+| reconstruct | 0.9 to 1.1 | 0.956 | ss_cold | 0.056 | reconstruct |
+| reconstruct_wide_strobe (6 ns strobe) | 0.9 to 1.1 | 0.960 | ss_hot | 0.060 | reconstruct |
+| bandwidth, tester path | at least 1 GHz | 1.77 GHz | ss_hot | 0.77 GHz | bandwidth |
+| bandwidth_stretch (stretch) | at least 2 GHz | 1.77 GHz | ss_hot | missed by 0.23 GHz | bandwidth |
+| bandwidth_overshoot | at most 1.02 | 1.011 | ff_hot | 0.009 | bandwidth |
+| bandwidth_rail, rail path from 1 ohm | at least 1 GHz | 1.68 GHz | ss_hot | 0.68 GHz | bandwidth, rail=1 |
+| bandwidth_rail_overshoot | at most 1.02 | 1.017 | ff_hot | 0.003 | bandwidth, rail=1 |
+| model_agreement, model against transistors | at most 15 % | 5.9 % | ff_hot | 9.1 points | model |
+| model_bandwidth, the model's own | at least 1 GHz | 1.79 GHz | ss_hot | 0.79 GHz | model_only |
+| droop | at most 2 mV | 0.22 mV | ff_hot | 1.78 mV | droop |
+| noise, HOLD_OUT readout | at most 1.5 mV | 1.11 mV | ff_hot, 100 C | 0.39 mV | noise, estimate |
+| noise_compare, comparator readout | at most 1.5 mV | 1.42 mV | ff_hot, 100 C | 0.08 mV | noise_compare, estimate |
+| decision_noise (stretch), whole decision path | goal 1.5 mV | 2.29 mV | ss_hot, 100 C | missed by 0.79 mV | decision_noise, S-curve |
+| noise_resistors, bias resistor in .noise | at least 1 uV | 10.8 uV | ff_hot, 100 C | 9.8 uV | noise |
+| offset (sigma of 30) | at most 6 mV | 5.15 mV | tt | 0.85 mV | offset |
+| offset_corners (sigma of 30) | at most 6 mV | 5.23 mV | ss_cold | 0.77 mV | offset |
+| power | at most 1 mW | 0.770 mW | tt | 0.23 mW | power |
+| highpass_corner | at most 100 kHz | 44.4 kHz | ff_hot | 55.6 kHz | attenuator |
+| hold_level | at most 0.5 V | 0.404 V | ff_hot | 0.096 V | attenuator |
+| attenuator_ratio | 3.88 to 4.12 | 4.036 | ff_hot | 0.084 | attenuator |
+| attenuator_sweep | at most 10 % | 9.0 % | ff_hot | 1.0 point | attenuator |
+| attenuator_match (30 samples) | within 1 % | 0.057 % | tt | 0.94 points | attenuator_match |
+| aperture_slice | at most 25 ps | 15.5 ps | ss_hot | 9.5 ps | aperture |
+| aperture_ramp_check, 1 V/ns | at most 10 % | 6.1 % | ff_hot | 3.9 points | aperture_ramp |
+| aperture_ramp_check_fast, 5 V/ns | at most 10 % | 5.7 % | ff_hot | 4.3 points | aperture_ramp |
+| buffer_gain | at least 0.9 | 0.909 | ff_hot | 0.009 | buffer |
+| buffer_headroom | at least 0.15 V | 0.30 V | ss_cold | 0.15 V | buffer |
+| comparator_delay, 1 mV | at most 1.5 ns | 0.86 ns | ss_hot | 0.64 ns | comparator |
+| comparator_delay_small, 0.1 mV | at most 1.5 ns | 0.97 ns | ss_cold | 0.53 ns | comparator |
+| powerup_current, 50 us after power-up | at most 1 % | 0.12 % | ss_cold | 0.88 points | powerup |
+| powerup_level, 50 us after power-up | at most 0.5 mV | 0.06 mV | ss_cold | 0.44 mV | powerup |
+| testmode_count, testmode_decisions | 0 | 0 | all four | none needed | testmode |
+| testmode_switch_step | at most 15 mV | 8.9 mV | ff_hot | 6.1 mV | testmode_switch |
+| counter_bench, counter_reset | 0 | 0 | Icarus | none needed | counter_bench |
+| counter_setup | at least 0 ns | 0.486 ns | slow Liberty | 0.486 ns | counter_flow |
+| counter_hold | at least 0 ns | 0.140 ns | fast Liberty | 0.140 ns | counter_flow |
+| counter_routing | 0 | 0 | | none needed | counter_flow |
+| cosim_count, cosim_reset | 0 | 0 | all four | none needed | cosim |
 
 The planted faults (a C1 unit of the attenuator on VSSA, a tester-side mux device of W 6 instead of W 60, and the counter's window opened on the unsynchronised start) are each caught by their rows in the same run.
 
 The drawn leaves are judged on their own by `signoff run signoff/js_core.toml` at tt, ss_hot and ff_hot: zero DRC errors in KLayout and Magic, an LVS match for each, and one row each on the extraction (switch on-resistance at most 65 ohm, 54 ohm at ss_hot; driver slice at most 25 ps, 15 ps at ss_hot; hold capacitance 300 to 500 fF, 376 to 479 fF; follower gain at least 0.9, 0.908 at ff_hot).
 
-The figures at each corner are in `build/signoff/jelly_strobe/spec/values.csv` after a run, and in the datasheet. The one figure not met, the 2 GHz stretch goal, stands in `signoff/pending`.
+The thinnest margins are the two overshoot rows, buffer_gain and noise_compare. The figures at each corner are in `build/signoff/jelly_strobe/spec/values.csv` after a run, and in the datasheet. The two stretch rows that are missed stand in `signoff/pending`: the 2 GHz bandwidth at the slow corners, after three recorded attempts on the follower lag that sets it (design notes, "Follower lag against the 2 GHz stretch"), and the decision path's noise, which the comparator's own noise of 0.39 to 0.44 mV at its inputs takes to 2.2 to 2.3 mV at the rail. The specification's noise limit bounds the held-sample path, which meets it on both readouts.
 
 ## Use
 
@@ -107,7 +110,7 @@ make model-droop         # one held sample over 10 us
 | `tb/` | Icarus testbenches of the counter and the model |
 | `flow/` | the counter's OpenROAD flow settings, constraints and bench script |
 | `benches/` | ngspice benches, one deck each |
-| `scripts/` | measurements run after the benches (sine fit, step bandwidth, test-mode check, effective aperture), the model bench and the model's long records |
+| `scripts/` | measurements run after the benches (sine fit, step bandwidth, test-mode check, effective aperture, S-curve width), the model and decision-noise benches, and the model's long records |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs, outside CI |
 | `tests/` | tests of the measurement scripts, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
