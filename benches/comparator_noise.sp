@@ -16,8 +16,8 @@ comparator_noise: decisions of the comparator about its trip point
 * fed through 1 kohm, about the follower's output resistance (0.79 kohm at
 * tt), with the core and top-level wiring and 80 fF for the follower's own
 * output capacitance, so kickback and input settling are as in use. The
-* extracted follower pair itself is left out, because it tripled the run
-* time and adds no noise in a transient.
+* extracted follower pair itself is left out, because its 67 fingers add no
+* noise in a transient and slowed the run.
 .param outs_level=0.9 outr_level=0.85 offset=0 span=2m cycles=800 period=4n
 .param noise_on=0
 
@@ -93,7 +93,7 @@ end
 
 * Ramp OUTR 2 mV either side of the trip point with the noise sources on
 * The ramp reaches more than three noise widths each way at every corner,
-* and its 5 uV step leaves about 50 decisions on the wrong side. The noise
+* and its 5 uV step leaves about 60 decisions on the wrong side. The noise
 * sources hold a breakpoint at every sample, so the step may grow to 100 ps
 * only in the reset phase, as in the comparator bench.
 echo "comparator_noise: running the decisions"

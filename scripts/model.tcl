@@ -18,15 +18,6 @@ set corner $::env(SIGNOFF_CORNER)
 set vdd $::env(SIGNOFF_VDD)
 set folder $::env(SIGNOFF_DIR)
 
-# Run a deck and read its figures through the shared procedures
-proc run_deck {name text} {
-    return [measure::run_deck $::folder $name $text "model: running $name at $::corner"]
-}
-
-proc figures {path name names} {
-    return [measure::deck_figures $path $name $names]
-}
-
 # Deck of the blocks that set the parameters
 # The switch and mux copies take the hold level of the aperture bench. The
 # hold node is probed on a copy of the core with the switch open and the
@@ -267,13 +258,13 @@ wrdata step.dat v(strobe_src) v(test_src) v(hold_out)
 }
 
 set map [list HEADER $::env(SIGNOFF_HEADER) NETLIST $::env(SIGNOFF_NETLIST) ROOT $root]
-set blocks_path [run_deck blocks [string map $map $blocks]]
+set blocks_path [measure::run_deck $folder blocks [string map $map $blocks] "model: running blocks at $corner"]
 if {$with_transistors} {
-    set step_path [run_deck step [string map $map $step]]
+    set step_path [measure::run_deck $folder step [string map $map $step] "model: running step at $corner"]
 }
 
 # Read the block figures
-set block [figures $blocks_path blocks {
+set block [measure::deck_figures $blocks_path blocks {
     gain mux_ohm mux_rail_ohm rail_input_ohm buffer_gain buffer_shift_v c1_f c2_f rbias_ohm chold_f
     ron_full_ohm va_v vb_v pedestal_v droop_v_per_s
 }]
