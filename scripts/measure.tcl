@@ -499,10 +499,7 @@ proc measure::run_deck {folder name text message} {
     if {$failed} {
         error "ngspice failed on $name: [string range $result 0 300]"
     }
-    set channel [open [file join $path $name.log] r]
-    set log [read $channel]
-    close $channel
-    if {[regexp -line {^(error|Error).*$} $log line]} {
+    if {[regexp -line {^(error|Error).*$} [measure::read_text [file join $path $name.log]] line]} {
         error "$name: $line"
     }
     return $path
@@ -510,9 +507,7 @@ proc measure::run_deck {folder name text message} {
 
 # Read the figures that a deck printed as name = value
 proc measure::deck_figures {path name names} {
-    set channel [open [file join $path $name.log] r]
-    set log [read $channel]
-    close $channel
+    set log [measure::read_text [file join $path $name.log]]
     set result {}
     foreach figure $names {
         if {![regexp -line "^$figure = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
