@@ -34,6 +34,8 @@ include mk/layout.mk
 # Type out the symbols of the front-end cells from their port lists
 symbols:
 	tclsh xschem/symbol.tcl js_attenuator IN:inout DIV:inout VBIAS:inout VSSA:inout
+	tclsh xschem/symbol.tcl js_attenuator_pair INA:inout DIVA:inout INB:inout DIVB:inout VBIAS:inout VSSA:inout
+	tclsh xschem/symbol.tcl js_rail_input IN:inout OUT:inout
 	tclsh xschem/symbol.tcl js_test_mux IN0:inout IN1:inout SEL:in OUT:inout VDDA:inout VSSA:inout
 	tclsh xschem/symbol.tcl js_sampling_switch IN:inout OUT:inout GATE:in VSSA:inout
 	tclsh xschem/symbol.tcl js_edge_driver IN:in OUT:out VDDA:inout VSSA:inout

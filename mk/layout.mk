@@ -1,24 +1,39 @@
-# Sampling core layout
+# Layout of the sampling core and the front end
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LAYOUT_CELLS := js_edge_driver js_sampling_switch js_hold_cap js_buffer js_core
-LAYOUTS := $(addprefix $(BUILD)/layout/,$(addsuffix .mag,$(LAYOUT_CELLS)))
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+CORE_CELLS := js_edge_driver js_sampling_switch js_hold_cap js_buffer js_core
+FRONT_CELLS := js_attenuator_pair js_test_mux js_rail_input
+LAYOUTS := $(addprefix $(BUILD)/layout/,$(addsuffix .mag,$(CORE_CELLS)))
 
 .PHONY: layout layout-png
 
-layout: $(BUILD)/layout/js_core.mag
+layout: $(BUILD)/layout/js_core.mag $(BUILD)/layout/js_front_end.mag
 
 # Draw the leaves and js_core in Magic
 # Old cells go first, so a script that stops early leaves a cell missing.
-$(BUILD)/layout/js_core.mag: layout/js_core.tcl
+$(BUILD)/layout/js_core.mag: layout/js_core.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	rm -f $(LAYOUTS) $(@D)/js_core.gds
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
-	@for cell in $(LAYOUT_CELLS); do test -s $(@D)/$$cell.mag || { echo "no layout for $$cell"; exit 1; }; done
+	cd $(@D) && $(MAGIC) $(abspath $<) </dev/null
+	@for cell in $(CORE_CELLS); do test -s $(@D)/$$cell.mag || { echo "no layout for $$cell"; exit 1; }; done
+
+# Draw each front-end leaf from its own script
+$(addprefix $(BUILD)/layout/,$(addsuffix .mag,$(FRONT_CELLS))): $(BUILD)/layout/%.mag: layout/%.tcl layout/draw.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && $(MAGIC) $(abspath $<) </dev/null
+	@test -s $@ || { echo "no layout for $*"; exit 1; }
+
+# Place the front-end leaves and their routes
+$(BUILD)/layout/js_front_end.mag: layout/js_front_end.tcl layout/draw.tcl $(addprefix $(BUILD)/layout/,$(addsuffix .mag,$(FRONT_CELLS)))
+	rm -f $@
+	cd $(@D) && $(MAGIC) $(abspath $<) </dev/null
+	@test -s $@ || { echo "no layout for js_front_end"; exit 1; }
 
 # Draw the picture of js_core in doc/, kept out of all
 # Magic rasterises the flattened cell to a PPM, and ImageMagick's convert
 # makes the PNG.
 layout-png: $(BUILD)/layout/js_core.mag
-	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath doc/js_core_plot.tcl) </dev/null
+	cd $(BUILD)/layout && $(MAGIC) $(abspath doc/js_core_plot.tcl) </dev/null
 	convert $(BUILD)/layout/js_core.ppm doc/js_core.png

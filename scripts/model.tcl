@@ -55,13 +55,16 @@ vmrs mrs 0 {vhold}
 xrail_input rin 0 js_rail_input
 vrin rin 0 0.1
 
-* Attenuator, once from its input and once from its divided node
-xatt_in ain adiv vbias 0 js_attenuator
+* Tester attenuator, once from its input and once from its divided node
+* The rail half of each pair sits at its own quiet levels.
+xatt_in rail_in rail_div ain adiv vbias 0 js_attenuator_pair
 vain ain 0 dc 1.8 ac 1
 vadiv adiv 0 dc 0.4
-xatt_div bin bdiv vbias 0 js_attenuator
+xatt_div rail_in rail_div bin bdiv vbias 0 js_attenuator_pair
 vbin bin 0 dc 1.8
 vbdiv bdiv 0 dc 0.4 ac 1
+vrail_in rail_in 0 1.8
+vrail_div rail_div 0 0.4
 
 * Whole path with the switch closed, for the flat gain of the tester path
 xgain vdda 0 gain_rail gain_test vbias ibias_g vdda vdda 0 vref gain_out gain_cmp jelly_strobe

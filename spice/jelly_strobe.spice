@@ -5,9 +5,8 @@
 * rail input resistor, matched to the tester's 50 ohm
 xrail_input VRAIL RAILIN js_rail_input
 
-* attenuators, rail and tester
-xatt_rail RAILIN DIVA VBIAS VSSA js_attenuator
-xatt_test VTEST DIVB VBIAS VSSA js_attenuator
+* attenuators, rail and tester, drawn as one matched pair
+xattenuators RAILIN DIVA VTEST DIVB VBIAS VSSA js_attenuator_pair
 
 * test mux at the divided nodes
 xmux DIVA DIVB TEST_SEL MUX VDDA VSSA js_test_mux
@@ -32,7 +31,3 @@ coutr OUTR VSSA 8f
 cout CMP_OUT VSSA 5f
 .ends jelly_strobe_wires
 
-* rail input resistor, one square of poly
-.subckt js_rail_input IN OUT
-xr IN OUT sky130_fd_pr__res_generic_po W=5 L=5 mult=1
-.ends js_rail_input
