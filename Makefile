@@ -12,7 +12,7 @@ NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(LEAVES)))
 
 all: netlists counter layout
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(BUILD)/netlist/js_front_end.spice
 
 # Netlist each leaf as a subcircuit
 # xschem exits 1 with no netlist when HOME has no .xschem, so make it first.
@@ -20,6 +20,13 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $<
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
+
+# Gather the front end's leaves and its subcircuit from the top level
+FRONT_LEAVES := $(addprefix $(BUILD)/netlist/,js_rail_input.spice js_attenuator_pair.spice js_test_mux.spice)
+$(BUILD)/netlist/js_front_end.spice: $(FRONT_LEAVES) spice/jelly_strobe.spice
+	cat $(FRONT_LEAVES) > $@
+	sed -n '/^\.subckt js_front_end/,/^\.ends js_front_end/p' spice/jelly_strobe.spice >> $@
+	@grep -q '^\.ends js_front_end' $@ || { echo "no js_front_end subcircuit"; exit 1; }
 
 # Run the measurement tests
 test:

@@ -27,7 +27,7 @@ rref vref_source vref 50
 xdut hold vref outs outr hold_out ibias vdda 0 js_buffer
 xcomparator outs outr 0 comparator_out vdda 0 js_comparator
 xcore_wires 0 hold 0 outs outr 0 js_core_wires
-xtop_wires 0 0 0 outs outr comparator_out 0 jelly_strobe_wires
+xtop_wires 0 0 0 0 outs outr comparator_out 0 jelly_strobe_wires
 cload hold_out 0 1p
 
 .control

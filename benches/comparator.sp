@@ -32,7 +32,7 @@ rref vref_source vref 50
 xbuffer hold vref outs outr hold_out ibias buffer_vdda 0 js_buffer
 cload hold_out 0 1p
 xcore_wires 0 hold 0 outs outr 0 js_core_wires
-xtop_wires 0 0 0 outs outr out 0 jelly_strobe_wires
+xtop_wires 0 0 0 0 outs outr out 0 jelly_strobe_wires
 
 * Device under test
 xdut outs outr clk out vdda 0 js_comparator

@@ -32,7 +32,7 @@ routr outr_source outr 1k
 couts_follower outs 0 80f
 coutr_follower outr 0 80f
 xcore_wires 0 0 0 outs outr 0 js_core_wires
-xtop_wires 0 0 0 outs outr out 0 jelly_strobe_wires
+xtop_wires 0 0 0 0 outs outr out 0 jelly_strobe_wires
 
 * Device under test, loaded by the counter's input and wire
 xcomparator outs outr clk out vdda 0 js_comparator

@@ -28,7 +28,7 @@ cload hold_out 0 1p
 xcomparator outs outr clk out vdda 0 js_comparator
 cout out 0 10f
 xcore_wires 0 hold 0 outs outr 0 js_core_wires
-xtop_wires 0 0 0 outs outr out 0 jelly_strobe_wires
+xtop_wires 0 0 0 0 outs outr out 0 jelly_strobe_wires
 
 * Comparator clock at 100 MHz through 50 ohm, rising at 2, 12 and 22 ns
 vclk clk_source 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
