@@ -788,9 +788,11 @@ Unknown test of a concatenation in Icarus
 Layout
 ------
 
-The sampling core is drawn by ``layout/js_core.tcl`` (``make layout``).
-Figures in this section are from the extracted leaves, with the rows of
-``signoff/js_core.toml``.
+The sampling core is drawn by ``layout/js_core.tcl`` and the front end by
+``layout/js_attenuator_pair.tcl``, ``layout/js_test_mux.tcl`` and
+``layout/js_rail_input.tcl``, which ``layout/js_front_end.tcl`` places with
+their routes (``make layout``). Figures in this section are from the
+extracted leaves, with the rows of ``signoff/js_core.toml``.
 
 Generators draw at the origin
    The kit's ``sky130::*_draw`` procedures set the box to the origin before
@@ -870,3 +872,102 @@ Hold capacitance row without a supply
 Finger width on the layout grid
    The 4.875 um fingers of MP4 are drawn 4.88 um wide on the generator's grid,
    so the device is 19.52 um against 19.5 um, well inside LVS's 1 %.
+
+Attenuator pair array
+   The 24 capacitor units of the two attenuators sit in the inner 5 by 5 of
+   a 7 by 7 array on a 20 um pitch, with the centre unit and the outer ring
+   as dummies. The rail units (A) and tester units (B) of each kind share
+   one centroid at the centre of the array, so a linear gradient cancels in
+   the ratio of the two attenuators:
+
+   .. code-block:: text
+
+      A2 B2 B1 A2 B2
+      B2 A1 B2 A1 A2
+      B2 A2 D  A2 B2
+      A2 B1 A2 B1 A2
+      B2 A2 A1 B2 B2
+
+   The dummies are 14.6 um units with both plates on VSSA. Each dummy's top
+   plate is shorted on metal4 to its own bottom-plate contact strip, and its
+   metal3 bottom plate joins the VSSA mesh of row bridges and side columns,
+   so LVS drops all 25. The two C2 units in the middle column are cut off
+   from their rows by C1 units and hang on the centre dummy. The two bias
+   strings sit below the array as eight snaked res_high_po_0p35 devices in
+   one row, mirrored about the centre, with VBIAS between them.
+
+Divider buses side by side
+   The first routing ran the DIVA and DIVB buses 0.6 um apart in every
+   channel. It passed DRC and LVS, but the extraction coupled the two
+   divided nodes by 62.3 fF. Each net now takes alternate channels, and
+   every bus runs from its own trunk to 1 um short of the other one, so both
+   nets see the same length over the same plates. The coupling is 12.2 fF,
+   and the extracted parasitics of DIVA and DIVB are 317.6 fF and 317.9 fF.
+   On the way, an off-by-one in the channel position put the DIVB buses on
+   the DIVA channels, and LVS reported DIVA and DIVB shorted.
+
+Plate parasitic of the MIM units
+   Magic extracts about 23 fF between the plates of each 15.9 um unit beside
+   the MIM device itself. Every unit of both attenuators carries it, so the
+   pair stays matched, but the ratio of each attenuator alone rises from
+   3.542 on the schematic to 3.583 on the extraction (``pair_match`` bench,
+   tt). The ratio mismatch of the drawn pair is -0.017 to -0.021 % at tt,
+   ss_hot and ff_hot, against the row's 0.1 %.
+
+Snaked resistor length
+   A snaked resistor does not extract as the sum of its legs, because Magic
+   counts each bend as a fraction of a square, and legs of 177/8 um fell
+   short of the schematic. The legs are 22.53 um, found by extraction, and
+   each segment extracts at 176.99 um against 177 um.
+
+Variable shadowing a drawing table
+   ``layout/draw.tcl`` keeps the finger pitch of the MOS generator in a
+   global array named ``pitch``, and the pair script's first scalar of the
+   same name stopped it. The array pitch of the pair is called ``step``.
+
+Mirrored mux devices
+   The kit's MOS generator has no mirror option, so MN0 is drawn, flipped in
+   place with ``sideways`` before anything else is near it, and MN1 is drawn
+   beside it. The two guard rings share their middle side, and a metal1 bar
+   closes the 0.05 um gap that the generator leaves between their bottom
+   straps. The inputs sit on the even stripes and OUT on the odd ones, so
+   both paths see the same wiring: 18.54 fF on IN0 and 18.47 fF on IN1.
+   MP0 and MP1 are one two-finger pfet whose stripes are IN0, OUT and IN1.
+   MN2 takes its gate from an extension of MP2's poly, because a gate
+   contact of its own put its diffusion too close to the n-well.
+
+Mux on-resistance below the schematic's
+   The extracted mux reads 18.8 ohm at tt against 21.1 ohm on the schematic
+   (``mux_ron`` bench). The schematic passes the kit's source and drain
+   resistance (nrd and nrs of 0.29/W), which the extracted netlist does not
+   carry. The metal and vias of the drawn paths add about 1.4 ohm by hand,
+   which the capacitance-only extraction leaves out.
+
+Rail input resistor at the slow corner
+   The 5 um square of poly read 48.7, 60.4 and 45.3 ohm at tt, ss_hot and
+   ff_hot on the schematic (``rail_input`` bench), above the 60 ohm bound of
+   the row at ss_hot. It is now 4.85 um long: 47.3, 58.6 and 44.0 ohm. A
+   length of 4.7 um centres it better (45.8 to 56.8 ohm), but the lower
+   resistance raised the rail overshoot at ff_hot to 1.0183 (``bandwidth``
+   bench, rail = 1, front end from schematics), close to the 1.02 bound.
+
+Front-end placement
+   ``js_front_end`` places the pair with the mux centred below it and runs
+   DIVA and DIVB down mirrored metal4 routes to the mux inputs. It passes
+   DRC and LVS against its subcircuit in the top level. Its extraction puts
+   3.5 fF of parent-level wiring on DIVA, 4.0 fF on DIVB and 2.2 fF on the
+   rail input node, which ``jelly_strobe_wires`` carries. DIVB's extra
+   0.75 fF is the VBIAS route, which leaves on its side, and both figures
+   are near 0.01 % of the divided node. The via stack from metal4 to the
+   mux's metal2 inputs first left a metal3 island below the 0.24 um2
+   minimum area, and the island is now 0.6 um square.
+
+Faults in the front-end layout
+   The attenuator pair and the mux are simulated from their extractions, so
+   their planted faults patch the layout scripts. One rail C1 unit entered
+   as a C2 unit in the placement table puts its bottom plate on VSSA
+   (row attenuator_ratio). The mux's tester-side nfet strapped on its two
+   middle stripes only is a device of W 5 instead of W 60, which reads
+   400 ohm in the model and takes the model's bandwidth to 0.71 GHz at
+   ss_hot (row model_bandwidth). One rail C1 unit entered as a tester unit
+   moves the pair's ratio mismatch to 65.9 % (row pair_ratio_match).

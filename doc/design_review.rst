@@ -267,7 +267,8 @@ Review of the drawn core
 The third review took the signed-off design as netlists, benches and
 waveforms from a clean-clone sign-off run, with cases kept outside this
 repository, and the plan of the work that followed. D7 and D8 belong to the
-drawing of the front end, the comparator and the top cell, and are open.
+drawing of the front end, the comparator and the top cell. The front end is
+now drawn, so D7 is half done and D8 is covered.
 
 .. list-table::
    :header-rows: 1
@@ -347,16 +348,24 @@ drawing of the front end, the comparator and the top cell, and are open.
        estimated wire loads, with no top cell, pins or LEF, so the match of
        the two attenuators has never been drawn.
      - high
-     - Open: the front end, the comparator and the top cell with its LEF
-       are drawn in the work that follows.
-     - open
+     - Half done. The two attenuators are drawn as one common-centroid array
+       with a ring of dummies, and the mux and rail input resistor beside
+       it. Each passes DRC and LVS, sign-off simulates their extractions,
+       and the front-end routes come from an extraction of their placement.
+       The comparator, the top cell, its pins and its LEF are still open.
+     - ``signoff/js_core.toml`` (rows pair_ratio_match, mux_on_resistance,
+       rail_input_resistance), ``attenuator_match`` bench on the extracted
+       pair; comparator and top cell open
    * - D8
      - Once the attenuator and mux carry layout keys, the two circuit faults
        patch schematics that no row simulates.
      - high
-     - Open: both faults move to the layout script when the front end is
-       drawn.
-     - open
+     - Covered. Both faults patch the layout scripts and are built with
+       ``make layout``. A third layout fault moves one rail C1 unit into
+       the tester attenuator.
+     - faults attenuator_unit_on_vssa (row attenuator_ratio),
+       test_mux_device_narrow (row model_bandwidth), rail_unit_in_tester
+       (row pair_ratio_match)
    * - D9
      - The specification biases the attenuator through res_xhigh_po, while
        the attenuator uses res_high_po, and only the design notes said so.

@@ -31,9 +31,11 @@ $(BUILD)/layout/js_front_end.mag: layout/js_front_end.tcl layout/draw.tcl $(addp
 	cd $(@D) && $(MAGIC) $(abspath $<) </dev/null
 	@test -s $@ || { echo "no layout for js_front_end"; exit 1; }
 
-# Draw the picture of js_core in doc/, kept out of all
-# Magic rasterises the flattened cell to a PPM, and ImageMagick's convert
+# Draw the pictures of js_core and js_front_end in doc/, kept out of all
+# Magic rasterises each flattened cell to a PPM, and ImageMagick's convert
 # makes the PNG.
-layout-png: $(BUILD)/layout/js_core.mag
-	cd $(BUILD)/layout && $(MAGIC) $(abspath doc/js_core_plot.tcl) </dev/null
-	convert $(BUILD)/layout/js_core.ppm doc/js_core.png
+layout-png: $(BUILD)/layout/js_core.mag $(BUILD)/layout/js_front_end.mag
+	for cell in js_core js_front_end; do \
+		(cd $(BUILD)/layout && PLOT_CELL=$$cell $(MAGIC) $(abspath doc/layout_plot.tcl) </dev/null) || exit 1; \
+		convert $(BUILD)/layout/$$cell.ppm doc/$$cell.png || exit 1; \
+	done

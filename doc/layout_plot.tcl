@@ -1,29 +1,36 @@
-# js_core picture
+# Layout picture
 
-# Flatten js_core into plain rectangles
-puts "plot: flattening js_core"
-load js_core
-flatten js_core_flat
-load js_core_flat
+# Take the cell named by PLOT_CELL
+if {![info exists ::env(PLOT_CELL)]} {
+    error "plot: PLOT_CELL is not set"
+}
+set cell $::env(PLOT_CELL)
+
+# Flatten the cell into plain rectangles
+puts "plot: flattening $cell"
+load $cell
+flatten ${cell}_flat
+load ${cell}_flat
 select top cell
 set bounds [box values]
-save js_core_flat
+save ${cell}_flat
 
 # Colour and opacity of each drawn group, bottom first
 set groups {
     nwell    {nwell}                                    {200 200 120} 0.25
     diff     {ndiff pdiff psubdiff nsubdiff ndiffc pdiffc psubdiffcont nsubdiffcont} {40 160 40} 0.6
-    poly     {poly nmos pmos nmoslvt pmoslvt xpolyres}  {210 40 40} 0.7
+    poly     {poly nmos pmos nmoslvt pmoslvt xpolyres npolyres ppolyres} {210 40 40} 0.7
     li       {locali}                                   {120 80 160} 0.35
     metal1   {metal1}                                   {40 90 220} 0.45
     metal2   {metal2}                                   {220 80 180} 0.45
     metal3   {metal3}                                   {40 180 190} 0.3
+    mim      {mimcap}                                   {150 110 60} 0.3
     metal4   {metal4}                                   {230 150 30} 0.3
 }
 
 # Read the rectangles of the flat cell by layer
 set layer ""
-set file [open js_core_flat.mag]
+set file [open ${cell}_flat.mag]
 while {[gets $file line] >= 0} {
     if {[regexp {^<< (\S+) >>} $line -> layer]} continue
     if {[lindex $line 0] eq "rect"} {
@@ -65,10 +72,10 @@ foreach {name types colour alpha} $groups {
 }
 
 # Write the picture as a binary PPM
-set file [open js_core.ppm w]
+set file [open $cell.ppm w]
 fconfigure $file -translation binary
 puts -nonewline $file "P6\n$width $height\n255\n"
 puts -nonewline $file [binary format c* $image]
 close $file
-puts "plot: wrote js_core.ppm, $width x $height"
+puts "plot: wrote $cell.ppm, $width x $height"
 quit -noprompt

@@ -1,21 +1,23 @@
 # jelly-strobe
 
-jelly-strobe is an on-die equivalent-time sampler for the 1.8 V supply rail of a SKY130 processor tile. A strobe from the chip's clock logic closes an nfet_01v8 switch onto a MIM hold capacitor, and its falling edge takes a sample of the rail through a 50 ohm input resistor and a 4:1 capacitive attenuator. The held sample is read either as a voltage on HOLD_OUT or as a StrongARM decision against VREF, which a 256-strobe counter tallies for the production tester. The edge driver is sized for the effective aperture time of the switch, the slice of the falling gate edge where its on-resistance changes steeply.
+jelly-strobe is an on-die equivalent-time sampler for the 1.8 V supply rail of a SKY130 processor tile. A strobe from the chip's clock logic closes an nfet_01v8 switch onto a MIM hold capacitor, and its falling edge takes a sample of the rail through an input resistor of about 50 ohm and a 4:1 capacitive attenuator. The held sample is read either as a voltage on HOLD_OUT or as a StrongARM decision against VREF, which a 256-strobe counter tallies for the production tester. The edge driver is sized for the effective aperture time of the switch, the slice of the falling gate edge where its on-resistance changes steeply.
 
 ```
- VRAIL --[50 ohm]--[js_attenuator]--DIVA--+                  STROBE --[js_edge_driver]--GATE
+ VRAIL --[js_rail_input]--[rail]----DIVA--+                  STROBE --[js_edge_driver]--GATE
                                           |                                              |
- VTEST ------------[js_attenuator]--DIVB--+--[js_test_mux]--MUX--[js_sampling_switch]--HOLD--+--[js_buffer]--OUTS--+--[js_comparator]--CMP_OUT--[js_counter]
-                      VBIAS (both)           TEST_SEL                           [js_hold_cap]  |       |            |        CMP_CLK                  ones, done
+ VTEST -------------------[tester]--DIVB--+--[js_test_mux]--MUX--[js_sampling_switch]--HOLD--+--[js_buffer]--OUTS--+--[js_comparator]--CMP_OUT--[js_counter]
+               js_attenuator_pair, VBIAS     TEST_SEL                           [js_hold_cap]  |       |            |        CMP_CLK                  ones, done
                                                                                                | HOLD_OUT (1 pF)    |
                                                                             VREF --------------+-------------OUTR---+
 ```
 
-The leaf cells are xschem schematics in `xschem/`. The sampling core (`spice/js_core.spice`) and the top level (`spice/jelly_strobe.spice`) are SPICE netlists that instantiate the leaves, each with its wiring in a separate subcircuit. The top level also holds the rail input resistor, one square of the kit's poly, which gives the rail path the same source pole as the tester's 50 ohm. The four leaves of the core (edge driver, switch, hold capacitor and buffer) are drawn in Magic by `layout/js_core.tcl`, and sign-off simulates their capacitance-only extraction. The counter is `rtl/js_counter.sv`, with its Icarus testbenches in `tb/` and its OpenROAD flow in `flow/`. `rtl/js_sampler_model.sv` is a real-number SystemVerilog model of the sampling path, whose parameters the `model` bench takes from the blocks at each corner. The datasheet is `doc/datasheet.rst`.
+The leaf cells are xschem schematics in `xschem/`. The sampling core (`spice/js_core.spice`) and the top level (`spice/jelly_strobe.spice`) are SPICE netlists that instantiate the leaves, each with its wiring in a separate subcircuit. The rail and tester attenuators are drawn as one matched cell, `js_attenuator_pair`, whose schematic holds the two `js_attenuator` instances. The rail input resistor (`js_rail_input`, 5 um by 4.85 um of the kit's unsalicided poly, 47 ohm at tt) gives the rail path the same source pole as the tester's 50 ohm. Every leaf but the comparator is drawn in Magic: the four leaves of the core (edge driver, switch, hold capacitor and buffer) by `layout/js_core.tcl`, and the attenuator pair, test mux and rail input resistor each by its own script, placed with their routes by `layout/js_front_end.tcl`. Sign-off simulates the capacitance-only extraction of every drawn leaf. The counter is `rtl/js_counter.sv`, with its Icarus testbenches in `tb/` and its OpenROAD flow in `flow/`. `rtl/js_sampler_model.sv` is a real-number SystemVerilog model of the sampling path, whose parameters the `model` bench takes from the blocks at each corner. The datasheet is `doc/datasheet.rst`.
 
 The specification biases the attenuator through res_xhigh_po. Each attenuator uses four 177 um segments of res_high_po_0p35 (0.7 Mohm) instead, because ngspice gives res_xhigh_po no noise in .noise and no temperature coefficient, so the noise rows and the high-pass corner over temperature could not be judged with it. The cost is poly length, about 1.4 mm for the two attenuators against about 0.25 mm of res_xhigh_po. The buffer's mirror gate filter keeps res_xhigh_po, and the `noise` bench adds its noise from kT/C.
 
 ![The drawn sampling core](doc/js_core.png)
+
+![The drawn front end: the attenuator pair above, the test mux below it, the rail input resistor at the left](doc/js_front_end.png)
 
 ## Results
 
