@@ -3,11 +3,11 @@ jelly-strobe datasheet
 
 jelly-strobe samples the 1.8 V supply rail of a SKY130 processor tile in
 equivalent time. You strobe it at an offset rate against a repetitive event,
-and each falling STROBE edge takes one sample of the rail through a 50 ohm
-input resistor and a 4:1 capacitive attenuator. You read the held sample either as a voltage on
-HOLD_OUT or as a comparator decision against VREF. In test mode the production
-tester drives a second, matched attenuator from the VTEST pin and counts
-comparator decisions over 256 strobes.
+and each falling STROBE edge takes one sample of the rail through an input
+resistor of about 50 ohm and a 4:1 capacitive attenuator. You read the held
+sample either as a voltage on HOLD_OUT or as a comparator decision against
+VREF. In test mode the production tester drives a second, matched attenuator
+from the VTEST pin and counts comparator decisions over 256 strobes.
 
 The macro runs on its own analog supply VDDA. Clock, reference and bias come
 from outside.
@@ -180,8 +180,8 @@ mux and switch into the hold node, as the switch's rising R_on under the
 gate's own fall sets it. Each instant of the input is weighed by
 g(t) exp(-integral of g from t on), with g = 1/((R_mux + R_on) C_hold), and
 tau1 puts the formula's -3 dB point where that weighing puts it. tau_s is the
-source pole of 50 ohm (the tester's on VTEST, the rail input resistor on
-VRAIL) with C1 in series with the rest of the island. The rail and the tester
+source pole of about 50 ohm (the tester's on VTEST, the rail input resistor
+of 44 to 59 ohm over the corners on VRAIL) with C1 in series with the rest of the island. The rail and the tester
 path therefore have nearly the same transfer, apart from the poly resistor's
 spread over the corners.
 
@@ -522,22 +522,68 @@ counts any unknown or high-impedance bit on ones or done.
 Layout
 ------
 
-The sampling core is drawn in Magic from the kit's device generators. The
-followers and their current sources are split and interleaved with dummies
-in their own wells, and every device on a fast gate is fingered. The edge
-driver, switch, hold capacitor and buffer pass DRC in KLayout and Magic and
-match their schematics in LVS (``signoff/js_core.toml``).
+The sampling core and the front end are drawn in Magic from the kit's device
+generators. In the core, the followers and their current sources are split
+and interleaved with dummies in their own wells, and every device on a fast
+gate is fingered. In the front end, the rail and tester attenuators share one
+7 by 7 array of MIM units in a common-centroid pattern, with a ring of dummy
+units whose plates are both tied to VSSA, and their bias strings sit below
+the array, mirrored about its centre. The two mux nfets are mirror images
+side by side, so the rail and tester paths see the same wiring. Every drawn
+leaf passes DRC in KLayout and Magic and matches its schematic in LVS, and
+so does the placement of the front end (``signoff/js_core.toml``).
 
 .. image:: js_core.png
+
+.. image:: js_front_end.png
+
+The front-end leaves are judged on their extractions at tt, ss_hot and
+ff_hot (``signoff/js_core.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_hot
+   * - Attenuator pair
+     - rail ratio over tester ratio, no mismatch
+     - within 0.1 %
+     - -0.019 %
+     - -0.017 %
+     - -0.021 %
+   * - Test mux
+     - on-resistance of the worse path
+     - at most 65 ohm
+     - 18.8 ohm
+     - 33.4 ohm
+     - 20.4 ohm
+   * - Rail input resistor
+     - resistance
+     - 40 to 60 ohm
+     - 47.3 ohm
+     - 58.6 ohm
+     - 44.0 ohm
+
+Each attenuator alone divides by 3.583 at tt on the extraction, against
+3.542 on the schematic, because Magic adds about 23 fF between the plates of
+each unit beside the MIM device. The pair stays matched, because every unit
+carries the same share.
 
 Characteristics
 ---------------
 
 Figures are from one ``signoff run`` of ``signoff/jelly_strobe.toml`` over
-its four corners, which ended in SIGNOFF PASS. The view is the extracted
-core: the edge driver, switch, hold capacitor and buffer are their
-capacitance-only extractions, and the rail input resistor, attenuators, mux
-and comparator are schematics with junction areas and estimated wire loads.
+its four corners, which ended in SIGNOFF PASS. The view is extracted for
+every drawn leaf: the edge driver, switch, hold capacitor, buffer, attenuator
+pair, test mux and rail input resistor are their capacitance-only
+extractions, with the front-end routes from the extraction of their
+placement. The comparator is a schematic with junction areas and estimated
+wire loads, as are the routes from MUX onwards, so the sign-off command
+labels these rows "schematic".
 The model rows are the real-number model with its parameters from the same
 run's block simulations. A dash marks a corner at which the row is not
 stated. Noise is at 100 C at each corner named, and offset and ratio
@@ -555,59 +601,59 @@ mismatch come from 30 fixed-seed mismatch samples at each corner named.
      - Bench
    * - -3 dB sampling bandwidth, tester path
      - at least 1 GHz
-     - 2.41 GHz
-     - 1.77 GHz
-     - 1.88 GHz
-     - 2.78 GHz
+     - 2.26 GHz
+     - 1.70 GHz
+     - 1.79 GHz
+     - 2.60 GHz
      - bandwidth
    * - Step peak over its value 1 ns later, tester path
      - at most 1.02
-     - 1.001
-     - 1.001
-     - 0.997
-     - 1.011
+     - 0.999
+     - 1.000
+     - 0.995
+     - 1.009
      - bandwidth
    * - -3 dB bandwidth, rail path from 1 ohm
      - at least 1 GHz
-     - 2.54 GHz
-     - 1.68 GHz
-     - 1.88 GHz
-     - 3.11 GHz
+     - 2.43 GHz
+     - 1.63 GHz
+     - 1.81 GHz
+     - 2.94 GHz
      - bandwidth, rail=1
    * - Step peak over its value 1 ns later, rail path
      - at most 1.02
-     - 1.004
-     - 0.998
+     - 1.002
      - 0.997
-     - 1.017
+     - 0.996
+     - 1.014
      - bandwidth, rail=1
    * - -3 dB bandwidth of the model, tester path
      - at least 1 GHz
-     - 2.35 GHz
-     - 1.79 GHz
-     - 1.94 GHz
-     - 2.64 GHz
+     - 2.28 GHz
+     - 1.76 GHz
+     - 1.90 GHz
+     - 2.56 GHz
      - model_only
    * - Model bandwidth against the transistors
      - at most 15 %
-     - 3.1 %
-     - 0.8 %
-     - 2.5 %
-     - 5.9 %
+     - 0.4 %
+     - 3.6 %
+     - 5.4 %
+     - 2.3 %
      - model
    * - Rail reconstruction, 250 MHz over 1 MHz gain, 1 ns strobe
      - 0.9 to 1.1
-     - 0.962
-     - 0.957
-     - 0.956
-     - 0.966
+     - 0.959
+     - 0.953
+     - 0.953
+     - 0.964
      - reconstruct
    * - The same with a 6 ns strobe
      - 0.9 to 1.1
-     - 0.971
-     - 0.960
-     - 0.966
-     - 0.971
+     - 0.968
+     - 0.957
+     - 0.962
+     - 0.968
      - reconstruct
    * - Hold droop over 40 ns
      - at most 2 mV
@@ -618,17 +664,17 @@ mismatch come from 30 fixed-seed mismatch samples at each corner named.
      - droop
    * - Rail-referred noise per sample, HOLD_OUT readout, estimate
      - at most 1.5 mV
-     - 1.04 mV
+     - 1.05 mV
      - 1.02 mV
      - \-
-     - 1.11 mV
+     - 1.12 mV
      - noise
    * - Rail-referred noise per sample, comparator readout, estimate
      - at most 1.5 mV
-     - 1.36 mV
-     - 1.29 mV
+     - 1.37 mV
+     - 1.30 mV
      - \-
-     - 1.42 mV
+     - 1.44 mV
      - noise_compare
    * - Comparator noise at its inputs, from an S-curve
      -
@@ -639,24 +685,24 @@ mismatch come from 30 fixed-seed mismatch samples at each corner named.
      - decision_noise
    * - Rail-referred noise per decision, whole compare path
      - goal 1.5 mV, missed
-     - 2.22 mV
-     - 2.29 mV
-     - \-
      - 2.23 mV
+     - 2.31 mV
+     - \-
+     - 2.25 mV
      - decision_noise
    * - Bias resistor noise below 10 kHz in .noise
      - at least 1 uV
-     - 11.4 uV
-     - 11.8 uV
+     - 11.3 uV
+     - 11.7 uV
      - \-
      - 10.8 uV
      - noise
    * - Offset sigma at the hold node, 30 samples
      - at most 6 mV
-     - 5.15 mV
-     - 5.19 mV
-     - 5.23 mV
-     - 5.13 mV
+     - 5.32 mV
+     - 5.42 mV
+     - 5.54 mV
+     - 5.20 mV
      - offset
    * - Power with a 100 MHz strobe
      - at most 1 mW
@@ -667,38 +713,38 @@ mismatch come from 30 fixed-seed mismatch samples at each corner named.
      - power
    * - High-pass corner
      - at most 100 kHz
-     - 36.1 kHz
-     - 28.0 kHz
-     - 29.6 kHz
-     - 44.4 kHz
+     - 34.3 kHz
+     - 26.7 kHz
+     - 28.2 kHz
+     - 41.8 kHz
      - attenuator
    * - Hold-node level
      - at most 0.5 V
      - 0.403 V
      - 0.402 V
      - 0.403 V
-     - 0.404 V
+     - 0.399 V
      - attenuator
    * - Rail-to-hold ratio
      - 4 within 3 %
-     - 4.017
-     - 4.003
-     - 4.001
-     - 4.036
+     - 4.050
+     - 4.033
+     - 4.031
+     - 4.072
      - attenuator
    * - Rail over tester attenuator ratio, 30 samples, largest
      - within 1 %
-     - 0.057 %
+     - 0.078 %
      - \-
      - \-
      - \-
      - attenuator_match
    * - Gain with the strobe phase held still, against the offset-rate gain
      - at most 10 %
-     - 8.8 %
-     - 8.6 %
-     - 8.6 %
-     - 9.0 %
+     - 8.3 %
+     - 8.2 %
+     - 8.2 %
+     - 8.4 %
      - attenuator
    * - Gate fall through the effective-aperture slice
      - at most 25 ps
@@ -710,8 +756,8 @@ mismatch come from 30 fixed-seed mismatch samples at each corner named.
    * - Aperture formula against a 1 V/ns gate ramp
      - at most 10 %
      - 1.5 %
-     - 0.04 %
-     - 0.8 %
+     - 0.037 %
+     - 0.76 %
      - 6.1 %
      - aperture_ramp
    * - Aperture formula against a 5 V/ns gate ramp
@@ -744,14 +790,14 @@ mismatch come from 30 fixed-seed mismatch samples at each corner named.
      - comparator
    * - Comparator decision for 0.1 mV at the hold node
      - at most 1.5 ns
-     - 0.66 ns
-     - 0.96 ns
-     - 0.97 ns
-     - 0.78 ns
+     - 0.67 ns
+     - 0.95 ns
+     - 1.00 ns
+     - 0.79 ns
      - comparator
    * - Supply current 50 us after power-up, from settled
      - at most 1 %
-     - 0.01 %
+     - 0.00 %
      - 0.09 %
      - 0.12 %
      - 0.00 %
@@ -759,16 +805,16 @@ mismatch come from 30 fixed-seed mismatch samples at each corner named.
    * - Held level 50 us after power-up, from settled
      - at most 0.5 mV
      - 0.01 mV
-     - 0.04 mV
      - 0.06 mV
-     - 0.02 mV
+     - 0.10 mV
+     - 0.01 mV
      - powerup
    * - Held-level step at a TEST_SEL change
      - at most 15 mV
-     - 6.2 mV
-     - 4.9 mV
+     - 5.9 mV
+     - 4.8 mV
      - 4.6 mV
-     - 8.9 mV
+     - 8.4 mV
      - testmode_switch
    * - Test-mode count and decision errors in one window
      - 0
@@ -779,28 +825,28 @@ mismatch come from 30 fixed-seed mismatch samples at each corner named.
      - testmode
    * - Test-mode trip point above VREF
      -
-     - 4.4 mV
+     - 4.8 mV
      - 14.0 mV
-     - 6.3 mV
-     - 7.0 mV
+     - 6.4 mV
+     - 7.2 mV
      - testmode
 
 The counter's rows are in Counter implementation above. The tester path's
 bandwidth is set largely by the pole that the tester's 50 ohm makes with the
 attenuator's C1 in series with the rest of the island, and the rail input
 resistor gives the rail path the same pole. The 2 GHz stretch goal at the
-slow corners is missed on both paths, at 1.77 GHz (tester) and 1.68 GHz
+slow corners is missed on both paths, at 1.70 GHz (tester) and 1.63 GHz
 (rail) at ss_hot. Without the rail input resistor the rail path read 3.5 to
 6.9 GHz, but a rail step that arrived within a few hundred picoseconds of
 the sampling edge was held up to 4.8 % high at ff_hot, because the follower
 output still settled after the switch opened and moved the hold node through
 the follower's gate capacitance. With the resistor both paths stay within
-1.7 % of their settled step.
+1.4 % of their settled step.
 
 The resistor has a cost when the rail itself has a source impedance. With
 the 50 ohm source of the reconstruction row, the rail sees about 100 ohm
-into C1 in series with the island, a pole of 112 ps at tt and 141 ps at
-ss_hot, against 57 and 65 ps without the resistor. A single pole of that
+into C1 in series with the island, a pole of 117 ps at tt and 146 ps at
+ss_hot, against 60 and 67 ps without the resistor. A single pole of that
 size reads a sine of the following amplitude against its 1 MHz gain. The
 figures are computed from the ``model`` bench's tau_s, not simulated.
 
@@ -813,15 +859,15 @@ figures are computed from the ``model`` bench's tau_s, not simulated.
      - ss_hot, with resistor
      - ss_hot, without
    * - 250 MHz
-     - 0.985
-     - 0.996
-     - 0.976
-     - 0.995
-   * - 500 MHz
-     - 0.943
      - 0.984
-     - 0.914
-     - 0.980
+     - 0.996
+     - 0.975
+     - 0.994
+   * - 500 MHz
+     - 0.939
+     - 0.983
+     - 0.909
+     - 0.978
 
 The resistor stays, because the follower lag that it hides remains. Three
 attempts to remove that lag at its cause are recorded in the design notes.

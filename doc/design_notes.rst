@@ -860,7 +860,7 @@ Output wiring of the follower pair
 Picture from Magic in batch mode
    ``plot pnm`` with the null display draws only a few contact layers,
    because the display styles that colour the others are not loaded.
-   ``doc/js_core_plot.tcl`` rasterises the flattened cell itself, and
+   ``doc/layout_plot.tcl`` rasterises the flattened cell itself, and
    ``make layout-png`` converts the result with ImageMagick.
 
 Hold capacitance row without a supply
@@ -971,3 +971,12 @@ Faults in the front-end layout
    400 ohm in the model and takes the model's bandwidth to 0.71 GHz at
    ss_hot (row model_bandwidth). One rail C1 unit entered as a tester unit
    moves the pair's ratio mismatch to 65.9 % (row pair_ratio_match).
+
+Offset samples with the extracted front end
+   With the front end extracted, the offset rows read 5.32 mV at tt and 5.54
+   mV at ss_cold, against 5.15 and 5.23 mV before. The ``offset`` bench holds
+   no front-end device, and the same bench with the front end taken from its
+   schematics reads 5.16 mV at tt. The two runs differ only in the netlists
+   of front-end subcircuits that the bench never instantiates, so the 30
+   fixed-seed samples fall on other draws, and the buffer and comparator are
+   unchanged. Both rows keep 0.46 mV or more of margin.
