@@ -93,7 +93,10 @@ leaves (1 fF on HOLD, 0.6 fF on GATE). No leaf is extracted here.
 Every figure below comes from the single run described above. That run
 covers the 50 ohm rail input resistor, the attenuator's res_high_po bias
 resistors, the counter's start and reset synchronisers and the bandwidth
-deck's 20 ps step limit.
+deck's 20 ps step limit. It came before the rail input resistor was
+shortened to 4.85 um (47 ohm at tt) and before the front end was drawn, and
+it has not been repeated since, so its rail-path figures are for the 5 um
+square.
 
 Rows
 ----
