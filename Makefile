@@ -21,13 +21,6 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $<
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
 
-# Gather the front end's leaves and its subcircuit from the top level
-FRONT_LEAVES := $(addprefix $(BUILD)/netlist/,js_rail_input.spice js_attenuator_pair.spice js_test_mux.spice)
-$(BUILD)/netlist/js_front_end.spice: $(FRONT_LEAVES) spice/jelly_strobe.spice
-	cat $(FRONT_LEAVES) > $@
-	sed -n '/^\.subckt js_front_end/,/^\.ends js_front_end/p' spice/jelly_strobe.spice >> $@
-	@grep -q '^\.ends js_front_end' $@ || { echo "no js_front_end subcircuit"; exit 1; }
-
 # Run the measurement tests
 test:
 	tclsh tests/run.tcl

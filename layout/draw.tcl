@@ -46,6 +46,21 @@ proc pin {name index layer x1 y1 x2 y2} {
     port make $index
 }
 
+# Label each port of a table on metal drawn over it, numbered in order
+proc pins {table} {
+    set index 0
+    foreach {name layer x1 y1 x2 y2} $table {
+        rect $layer $x1 $y1 $x2 $y2
+        pin $name [incr index] $layer $x1 $y1 $x2 $y2
+    }
+}
+
+# Place a drawn cell with its origin at x y
+proc place {cell x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell child 0 0
+}
+
 # Start an empty cell, dropping any copy left on disk
 proc start {cell} {
     file delete -force $cell.mag

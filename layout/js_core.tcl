@@ -320,10 +320,6 @@ save js_buffer
 start js_core
 
 # Place the leaves, the strobe side away from the hold capacitor
-proc place {cell x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child 0 0
-}
 place js_buffer 0 0
 place js_sampling_switch -18.0 4.9
 place js_edge_driver -33.0 8.2
@@ -362,7 +358,7 @@ rect m2 -21.3 -12.66 -20.355 -12.34
 via via2 -21.1 -12.5
 
 # Label the ports of js_core on the leaves' metal
-foreach {name layer x1 y1 x2 y2} {
+pins {
     IN metal2 -18.5 5.34 -17.5 5.66
     STROBE metal1 -33.615 8 -33.385 8.4
     VREF metal3 -0.2 4.8 0.2 5.2
@@ -374,9 +370,6 @@ foreach {name layer x1 y1 x2 y2} {
     GATE metal2 -25 4.74 -24 5.06
     VDDA metal3 -25.2 -5 -24.8 -4
     VSSA metal3 -15.2 -2 -14.8 -1
-} {
-    rect $layer $x1 $y1 $x2 $y2
-    pin $name [incr index] $layer $x1 $y1 $x2 $y2
 }
 save js_core
 gds write js_core

@@ -5,10 +5,6 @@ source [file join [file dirname [info script]] draw.tcl]
 start js_front_end
 
 # Place the leaves, the mux centred under the pair
-proc place {cell x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child 0 0
-}
 place js_attenuator_pair 0 0
 place js_test_mux 0 -120
 place js_rail_input -90 -104
@@ -39,7 +35,7 @@ rect m2 -0.16 -98.5 82 -98.0
 rect m3 -1 -104.2 1 -70.85
 
 # Label the ports on the leaves' metal
-foreach {name layer x1 y1 x2 y2} {
+pins {
     VRAIL metal1 -92.48 -101.52 -87.52 -99.475
     VTEST metal2 76 -96.5 77 -95.5
     VBIAS metal2 81 -98.5 82 -98.0
@@ -50,9 +46,6 @@ foreach {name layer x1 y1 x2 y2} {
     RAILIN metal2 -80 -107.8 -79 -107.2
     VDDA metal1 -1.0 -109.185 1.0 -108.955
     VSSA metal3 -1 -90 1 -89
-} {
-    rect $layer $x1 $y1 $x2 $y2
-    pin $name [incr index] $layer $x1 $y1 $x2 $y2
 }
 save js_front_end
 
