@@ -12,7 +12,7 @@ NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(LEAVES)))
 
 all: netlists counter layout
 
-netlists: $(NETLISTS) $(BUILD)/netlist/js_front_end.spice
+netlists: $(NETLISTS) $(BUILD)/netlist/js_front_end.spice $(BUILD)/netlist/wires.spice $(BUILD)/netlist/jelly_strobe.spice
 
 # Netlist each leaf as a subcircuit
 # xschem exits 1 with no netlist when HOME has no .xschem, so make it first.
@@ -30,6 +30,7 @@ clean:
 
 include mk/counter.mk
 include mk/layout.mk
+include mk/wires.mk
 
 # Type out the symbols of the front-end cells from their port lists
 symbols:

@@ -8,6 +8,7 @@ attenuator rail attenuator loaded by the sampling path
 
 .include $ROOT/spice/js_core.spice
 .include $ROOT/spice/jelly_strobe.spice
+.include $ROOT/build/netlist/wires.spice
 
 .param strobe_high={vdd}
 

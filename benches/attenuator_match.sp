@@ -2,6 +2,7 @@ attenuator_match: rail attenuator against the test attenuator
 
 .include $ROOT/spice/js_core.spice
 .include $ROOT/spice/jelly_strobe.spice
+.include $ROOT/build/netlist/wires.spice
 
 * supplies and bench bias
 vdda vdda 0 {vdd}

@@ -2,22 +2,28 @@ bandwidth: equivalent-time step response through the tester attenuator
 
 .include $ROOT/spice/js_core.spice
 .include $ROOT/spice/jelly_strobe.spice
+.include $ROOT/build/netlist/wires.spice
 
 * The strobe runs 20 ps slower than the tester's pulse train, so each strobe
 * lands 20 ps later on the step: 116 strobes sweep 2.3 ns of equivalent time,
 * from about 0.9 ns ahead of the sampling edge, which trails the STROBE fall by
 * the driver's delay. The strobe count sets the deck's length. 20 ps spacing
-* reads the bandwidth within 0.5 % of 10 ps spacing at tt. The step limit
-* stays at 20 ps, because 50 ps left a numerical drift of 0.07 mV across the
-* baseline at ss_cold on the extracted core. The first quarter of the record,
-* which checks the drift, lies ahead of the switch's subthreshold foot, and
-* the last 1.4 ns follow the edge, so the overshoot can be read 1 ns after the
-* peak. The step is 0.4 V, the largest the tester
-* may apply.
+* reads the bandwidth within 0.5 % of 10 ps spacing at tt. The first quarter
+* of the record, which checks the drift, lies ahead of the switch's
+* subthreshold foot, and the last 1.4 ns follow the edge, so the overshoot can
+* be read 1 ns after the peak. The step is 0.4 V, the largest the tester may
+* apply.
 * Each pulse falls 3 ns after it rises, more than 5 ns ahead of the read, so
 * the feedthrough of its falling edge has settled on HOLD_OUT.
 .param tsquare=10n tstrobe=10.02n width=1n edge=100p high=3n
 .param first_edge={width+1.2n} step_low=0.7 step_high=1.1 square=0 rail=0
+
+* Tighten the charge tolerance of the step control
+* At the default of 10 fC the step on the sub-femtofarad route couplings went
+* unchecked, and a 20 ps step limit still moved the rail path's bandwidth by
+* 1.5 % at ff_hot. With 0.1 fC, a 100 ps limit reads every figure within
+* 0.1 % of a 20 ps one.
+.option chgtol=1e-16
 
 
 * supplies and bench bias
@@ -61,13 +67,13 @@ set wr_singlescale
 save v(strobe_src) v(test_src) v(rail_src) v(hold_out)
 
 * run quiet and step records with identical strobes
-tran 5p 1.17u 0 20p
+tran 5p 1.17u 0 100p
 let source = v(test_src) + v(rail_src)
 wrdata quiet.dat v(strobe_src) source v(hold_out)
 destroy all
 alterparam square=1
 reset
-tran 5p 1.17u 0 20p
+tran 5p 1.17u 0 100p
 let source = v(test_src) + v(rail_src)
 wrdata step.dat v(strobe_src) source v(hold_out)
 .endc

@@ -2,6 +2,7 @@ buffer bench
 
 .include $ROOT/spice/js_core.spice
 .include $ROOT/spice/jelly_strobe.spice
+.include $ROOT/build/netlist/wires.spice
 .include $ROOT/benches/front_end.spice
 
 .param hold_level=0.4
@@ -26,8 +27,8 @@ rref vref_source vref 50
 * Buffer and its loads as in the core
 xdut hold vref outs outr hold_out ibias vdda 0 js_buffer
 xcomparator outs outr 0 comparator_out vdda 0 js_comparator
-xcore_wires 0 hold 0 outs outr 0 js_core_wires
-xtop_wires 0 0 0 0 outs outr comparator_out 0 jelly_strobe_wires
+xcore_wires switch_in 0 vref ibias hold_out outs outr hold gate vdda 0 js_core_wires
+xtop_wires vdda 0 0 0 0 ibias 0 0 0 vref hold_out comparator_out switch_in 0 0 0 outs outr hold gate jelly_strobe_wires
 cload hold_out 0 1p
 
 .control

@@ -2,6 +2,7 @@ comparator decision, delay and current at 100 MHz
 
 .include $ROOT/spice/js_core.spice
 .include $ROOT/spice/jelly_strobe.spice
+.include $ROOT/build/netlist/wires.spice
 .include $ROOT/benches/front_end.spice
 
 .param hold_level=0.4 vref_low=0.4 vref_high=0.4
@@ -31,8 +32,8 @@ rref vref_source vref 50
 * Follower pair into the comparator, OUTS and OUTR loaded as in use
 xbuffer hold vref outs outr hold_out ibias buffer_vdda 0 js_buffer
 cload hold_out 0 1p
-xcore_wires 0 hold 0 outs outr 0 js_core_wires
-xtop_wires 0 0 0 0 outs outr out 0 jelly_strobe_wires
+xcore_wires 0 0 vref ibias hold_out outs outr hold 0 buffer_vdda 0 js_core_wires
+xtop_wires vdda 0 0 0 0 ibias 0 0 clk vref hold_out out 0 0 0 0 outs outr hold 0 jelly_strobe_wires
 
 * Device under test
 xdut outs outr clk out vdda 0 js_comparator

@@ -2,6 +2,7 @@ comparator_noise: decisions of the comparator about its trip point
 
 .include $ROOT/spice/js_core.spice
 .include $ROOT/spice/jelly_strobe.spice
+.include $ROOT/build/netlist/wires.spice
 .include comparator_noise_sources.spice
 
 * ngspice devices are silent in a transient, so the comparator's channel
@@ -31,8 +32,8 @@ vinn outr_source 0 pwl(0 {outr_level + offset - span} {2.0013n + cycles * period
 routr outr_source outr 1k
 couts_follower outs 0 80f
 coutr_follower outr 0 80f
-xcore_wires 0 0 0 outs outr 0 js_core_wires
-xtop_wires 0 0 0 0 outs outr out 0 jelly_strobe_wires
+xcore_wires 0 0 0 0 0 outs outr 0 0 vdda 0 js_core_wires
+xtop_wires vdda 0 0 0 0 0 0 0 clk 0 0 out 0 0 0 0 outs outr 0 0 jelly_strobe_wires
 
 * Device under test, loaded by the counter's input and wire
 xcomparator outs outr clk out vdda 0 js_comparator

@@ -2,6 +2,7 @@ droop: held sample over 40 ns at the fast hot corner
 
 .include $ROOT/spice/js_core.spice
 .include $ROOT/spice/jelly_strobe.spice
+.include $ROOT/build/netlist/wires.spice
 
 .param width=2n edge=100p
 

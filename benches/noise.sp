@@ -2,6 +2,7 @@ noise: rail-referred noise per held sample, an estimate from .noise
 
 .include $ROOT/spice/js_core.spice
 .include $ROOT/spice/jelly_strobe.spice
+.include $ROOT/build/netlist/wires.spice
 
 * ngspice has no periodic noise analysis and its devices are silent in a
 * transient, so the sampled noise is estimated from .noise with the switch

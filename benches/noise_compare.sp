@@ -2,6 +2,7 @@ noise_compare: rail-referred noise of the compare readout, an estimate
 
 .include $ROOT/spice/js_core.spice
 .include $ROOT/spice/jelly_strobe.spice
+.include $ROOT/build/netlist/wires.spice
 
 * The comparator decides on OUTS minus OUTR. ngspice has no periodic noise
 * analysis, so the figure is an estimate from .noise on that difference, taken

@@ -2,6 +2,7 @@ comparator path offset at the hold node by reference bisection
 
 .include $ROOT/spice/js_core.spice
 .include $ROOT/spice/jelly_strobe.spice
+.include $ROOT/build/netlist/wires.spice
 .include $ROOT/benches/front_end.spice
 
 .param hold_level=0.4 vref_level=0.4
@@ -27,8 +28,8 @@ xbuffer hold vref outs outr hold_out ibias vdda 0 js_buffer
 cload hold_out 0 1p
 xcomparator outs outr clk out vdda 0 js_comparator
 cout out 0 10f
-xcore_wires 0 hold 0 outs outr 0 js_core_wires
-xtop_wires 0 0 0 0 outs outr out 0 jelly_strobe_wires
+xcore_wires 0 0 vref ibias hold_out outs outr hold 0 vdda 0 js_core_wires
+xtop_wires vdda 0 0 0 0 ibias 0 0 clk vref hold_out out 0 0 0 0 outs outr hold 0 jelly_strobe_wires
 
 * Comparator clock at 100 MHz through 50 ohm, rising at 2, 12 and 22 ns
 vclk clk_source 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
@@ -56,8 +57,8 @@ if front_held <= 0 | front_island <= 0 | front_bias <= 0
   quit 1
 end
 let held = front_held + front_bias - front_island
-let low = held - 0.05
-let high = held + 0.05
+let low = held - 0.025
+let high = held + 0.025
 echo "held_v = $&held"
 
 * Keep the search state in variables, since each tran opens a new plot
@@ -65,81 +66,21 @@ echo "held_v = $&held"
 set hold_level = "$&held"
 set low = "$&low"
 set high = "$&high"
+set range_low = $low
+set range_high = $high
 alterparam hold_level = $hold_level
 alterparam front_strobe_delay = 1
 set failures = 0
 set disagreed = ( )
 
-* Decide at both ends of the range
-* The first clock only settles the SR latch from its operating point. The
-* second and third decisions are read in the reset phase after each clock.
-* Eleven such probes set the length of a sample, and the step may grow to
-* 100 ps between clock edges. A 10 ps cap takes three times as long and finds
-* the same trip point.
-set probe = $low
-alterparam vref_level = $probe
-reset
-save v(vdda) v(out)
-tran 10p 29n 0 100p
-let half = v(vdda)[0] / 2
-let second = -10
-let third = -10
-meas tran second find v(out) at=21n
-meas tran third find v(out) at=29n
-if second < -1
-  echo "offset: no decision measured at $probe V"
-  let failed = $failures + 1
-  set failures = "$&failed"
-end
-if third < -1
-  echo "offset: no decision measured at $probe V"
-  let failed = $failures + 1
-  set failures = "$&failed"
-end
-let agreement = (second - half) * (third - half)
-if agreement < 0
-  set disagreed = ( $disagreed $probe )
-end
-if third < half
-  echo "offset: the trip point lies below the search range"
-  let failed = $failures + 1
-  set failures = "$&failed"
-end
-
-set probe = $high
-alterparam vref_level = $probe
-reset
-save v(vdda) v(out)
-tran 10p 29n 0 100p
-let half = v(vdda)[0] / 2
-let second = -10
-let third = -10
-meas tran second find v(out) at=21n
-meas tran third find v(out) at=29n
-if second < -1
-  echo "offset: no decision measured at $probe V"
-  let failed = $failures + 1
-  set failures = "$&failed"
-end
-if third < -1
-  echo "offset: no decision measured at $probe V"
-  let failed = $failures + 1
-  set failures = "$&failed"
-end
-let agreement = (second - half) * (third - half)
-if agreement < 0
-  set disagreed = ( $disagreed $probe )
-end
-if third > half
-  echo "offset: the trip point lies above the search range"
-  let failed = $failures + 1
-  set failures = "$&failed"
-end
-
-* Bisect the reference in 9 steps from 100 mV to 0.2 mV
+* Bisect the reference in 8 steps from 50 mV to 0.2 mV
 * A 0.2 mV interval adds under 0.06 mV rms to a sigma near 5 mV, and saves a
-* probe in each of the 120 mismatch samples of a sign-off.
-repeat 9
+* probe in each of the 120 mismatch samples of a sign-off. The first clock
+* only settles the SR latch from its operating point. The second and third
+* decisions are read in the reset phase after each clock. These probes set
+* the length of a sample, and the step may grow to 100 ps between clock
+* edges. A 10 ps cap takes three times as long and finds the same trip point.
+repeat 8
   let middle = ($low + $high) / 2
   set probe = "$&middle"
   alterparam vref_level = $probe
@@ -172,6 +113,56 @@ repeat 9
   end
   let width_mv = ($high - $low) * 1000
   echo "offset: reference $probe V reads $&third V, interval $&width_mv mV"
+end
+
+* Probe an end of the range that the bisection never moved
+* A trip point outside the range leaves one end in place, and so does one in
+* the last interval next to that end, so only such an end is decided. The
+* bisection grid is the same either way.
+set ends = ( )
+if $low = $range_low
+  set ends = ( $ends $range_low )
+end
+if $high = $range_high
+  set ends = ( $ends $range_high )
+end
+foreach probe $ends
+  alterparam vref_level = $probe
+  reset
+  save v(vdda) v(out)
+  tran 10p 29n 0 100p
+  let half = v(vdda)[0] / 2
+  let second = -10
+  let third = -10
+  meas tran second find v(out) at=21n
+  meas tran third find v(out) at=29n
+  if second < -1
+    echo "offset: no decision measured at $probe V"
+    let failed = $failures + 1
+    set failures = "$&failed"
+  end
+  if third < -1
+    echo "offset: no decision measured at $probe V"
+    let failed = $failures + 1
+    set failures = "$&failed"
+  end
+  let agreement = (second - half) * (third - half)
+  if agreement < 0
+    set disagreed = ( $disagreed $probe )
+  end
+  if $probe = $range_low
+    if third < half
+      echo "offset: the trip point lies below the search range"
+      let failed = $failures + 1
+      set failures = "$&failed"
+    end
+  else
+    if third > half
+      echo "offset: the trip point lies above the search range"
+      let failed = $failures + 1
+      set failures = "$&failed"
+    end
+  end
 end
 
 let trip = ($low + $high) / 2

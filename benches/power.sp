@@ -2,6 +2,7 @@ power: whole sampler with a 100 MHz strobe
 
 .include $ROOT/spice/js_core.spice
 .include $ROOT/spice/jelly_strobe.spice
+.include $ROOT/build/netlist/wires.spice
 
 .param tstrobe=10n width=1n edge=100p
 .csparam supply={vdd}

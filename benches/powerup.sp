@@ -2,6 +2,7 @@ powerup: supply current and held level after power-up
 
 .include $ROOT/spice/js_core.spice
 .include $ROOT/spice/jelly_strobe.spice
+.include $ROOT/build/netlist/wires.spice
 
 * The strobe period is stretched to 200 ns to keep the run short. The island
 * settles with tau_b and the mirror's gate line with its own filter, and

@@ -2,8 +2,15 @@ reconstruct: 250 MHz rail sine through the whole sampler
 
 .include $ROOT/spice/js_core.spice
 .include $ROOT/spice/jelly_strobe.spice
+.include $ROOT/build/netlist/wires.spice
 
 .param tstrobe=12.04n width=1n edge=100p amplitude=0 frequency=250e6
+
+* Tighten the charge tolerance of the step control
+* At the default of 10 fC, every capacitor's charge error passes, so the step
+* on the sub-femtofarad route couplings went unchecked and each held sample
+* scattered by 0.07 to 0.1 mV at ff_hot.
+.option chgtol=1e-16
 
 * supplies and bench bias
 vdda vdda 0 {vdd}
@@ -37,20 +44,20 @@ set wr_singlescale
 save v(hold_out) v(strobe_src)
 
 * run quiet, 250 MHz and 1 MHz records with identical strobes
-* The 102 strobes of one equivalent-time period set the length. The 20 ps step
-* limit stays, because 30 and 50 ps left a numerical drift of 0.10 to 0.15 mV
-* between the records at ff_hot, past the 0.1 mV limit.
-tran 5p 1.2281u 0 20p
+* The 102 strobes of one equivalent-time period set the length. With the
+* charge tolerance above, a 100 ps step limit reads the ratio within 0.1 % of
+* a 20 ps one, with a residual slope under 0.05 mV.
+tran 5p 1.2281u 0 100p
 wrdata quiet.dat v(strobe_src) v(hold_out)
 destroy all
 alterparam amplitude=0.02
 reset
-tran 5p 1.2281u 0 20p
+tran 5p 1.2281u 0 100p
 wrdata sine_fast.dat v(strobe_src) v(hold_out)
 destroy all
 alterparam frequency=1e6
 reset
-tran 5p 1.2281u 0 20p
+tran 5p 1.2281u 0 100p
 wrdata sine_slow.dat v(strobe_src) v(hold_out)
 .endc
 .end

@@ -2,6 +2,7 @@ testmode: 256-strobe count on a tester sine, counter in the loop
 
 .include $ROOT/spice/js_core.spice
 .include $ROOT/spice/jelly_strobe.spice
+.include $ROOT/build/netlist/wires.spice
 
 * Each strobe steps 2.59 periods of the 250 MHz tester sine, so consecutive
 * samples differ widely, and a decision taken on the previous sample would

@@ -2,6 +2,7 @@ testmode_switch: held level across a TEST_SEL change
 
 .include $ROOT/spice/js_core.spice
 .include $ROOT/spice/jelly_strobe.spice
+.include $ROOT/build/netlist/wires.spice
 
 .param tstrobe=10n width=1n edge=100p tswitch=105n
 

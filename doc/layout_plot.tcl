@@ -26,6 +26,7 @@ set groups {
     metal3   {metal3}                                   {40 180 190} 0.3
     mim      {mimcap}                                   {150 110 60} 0.3
     metal4   {metal4}                                   {230 150 30} 0.3
+    metal5   {metal5}                                   {90 90 90} 0.25
 }
 
 # Read the rectangles of the flat cell by layer

@@ -8,13 +8,14 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # Drop a contact with its metal pads, centred on x y
+# Magic's via4 includes its metal4 enclosure, so its cut is drawn 1.18 um wide.
 proc via {kind x y} {
     switch $kind {
         mcon { set cut 0.17; set pads {li 0.085 m1 0.145} }
         via1 { set cut 0.26; set pads {m1 0.16 m2 0.16} }
         via2 { set cut 0.28; set pads {m2 0.185 m3 0.185} }
         via3 { set cut 0.32; set pads {m3 0.2 m4 0.2} }
-        via4 { set cut 0.8; set pads {m4 0.59 m5 0.71} }
+        via4 { set cut 1.18; set pads {m4 0.59 m5 0.71} }
     }
     foreach {layer half} $pads {
         rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]

@@ -52,18 +52,36 @@ proc comparator_devices {path} {
 # Keep the input pair and the two latch pairs
 # The tail, the reset devices and the output stages are left out: the tail's
 # noise is common to both sides, and the others act after the latch decides.
+# An extraction gives each finger as a device of its own, with drain and
+# source in either order. Fingers of one size between the same nets see the
+# same bias, so one of them stands for all with its noise power times their
+# count. Each of the six roles must be found.
 proc noisy_devices {devices} {
-    set kept {}
+    set groups {}
+    set roles {}
     foreach device $devices {
         lassign [string tolower $device] name drain gate source body model
-        if {$gate in {inp inn} || ($gate in {outm outp} && $drain in {outm outp})} {
-            lappend kept $device
+        set kind [expr {[string match *pfet* $model] ? "p" : "n"}]
+        if {$gate in {inp inn}} {
+            dict set roles "input $gate" 1
+        } elseif {$gate in {outm outp} && ($drain in {outm outp} || $source in {outm outp})} {
+            dict set roles "latch $kind $gate" 1
+        } else {
+            continue
+        }
+        set sizes [lsearch -all -inline -regexp [string tolower [lrange $device 6 end]] {^(w|l)=}]
+        set key [list $gate [lsort [list $drain $source]] $body $model [lsort $sizes]]
+        if {[dict exists $groups $key]} {
+            dict set groups $key [list [lindex [dict get $groups $key] 0] \
+                [expr {[lindex [dict get $groups $key] 1] + 1}]]
+        } else {
+            dict set groups $key [list $device 1]
         }
     }
-    if {[llength $kept] != 6} {
-        error "decision_noise: found [llength $kept] input and latch devices in js_comparator, expected 6"
+    if {[dict size $roles] != 6} {
+        error "decision_noise: found the roles [lsort [dict keys $roles]] in js_comparator, expected the input pair and two latch pairs"
     }
-    return $kept
+    return [dict values $groups]
 }
 
 # Name a comparator net as the bench sees it
@@ -92,7 +110,8 @@ set map [list HEADER $::env(SIGNOFF_HEADER) NETLIST $::env(SIGNOFF_NETLIST) \$RO
 set probe "decision_noise: channel noise of the comparator's devices\n\n.include HEADER\n"
 set analyses {}
 set count 0
-foreach device $noisy {
+foreach group $noisy {
+    lassign $group device fingers
     incr count
     set model [lindex $device 5]
     set sizes [lrange $device 6 end]
@@ -176,7 +195,8 @@ proc unit_noise {} {
 # transient at the first strobe edge with its step too small.
 set sources "* noise sources of the comparator, typed out by scripts/decision_noise.tcl\n"
 set count 0
-foreach device $noisy {
+foreach group $noisy {
+    lassign $group device fingers
     incr count
     lassign $device name drain gate source body model
     set sizes [lrange $device 6 end]
@@ -186,8 +206,8 @@ foreach device $noisy {
     if {!($gamma > 0.2 && $gamma < 5)} {
         error "decision_noise: gamma of $name is $gamma, outside 0.2 to 5"
     }
-    set scale [expr {sqrt(4 * $boltzmann * $kelvin * $gamma / (2 * $sample_time))}]
-    append sources "\n* $name, gamma [format %.3f $gamma]\n"
+    set scale [expr {sqrt(4 * $boltzmann * $kelvin * $gamma * $fingers / (2 * $sample_time))}]
+    append sources "\n* $name, gamma [format %.3f $gamma], fingers $fingers\n"
     append sources "ecopy${count}_d copy${count}_d 0 $d 0 1\n"
     append sources "ecopy${count}_g copy${count}_g 0 $g 0 1\n"
     append sources "ecopy${count}_s copy${count}_s 0 $s 0 1\n"

@@ -29,6 +29,7 @@ set blocks {model blocks: switch, mux, hold node, attenuator and driver
 .include NETLIST
 .include ROOT/spice/js_core.spice
 .include ROOT/spice/jelly_strobe.spice
+.include ROOT/build/netlist/wires.spice
 
 .param vhold=0.42 vds=0.01
 
@@ -74,7 +75,7 @@ iibias_g ibias_g 0 20u
 
 * Hold node with the switch open and the buffer running
 xcore_hold hold_in 0 vref ibias_h out_h outs_h outr_h hold_h gate_h vdda 0 js_core
-xwires_hold hold_in hold_h gate_h outs_h outr_h 0 js_core_wires
+xwires_hold hold_in 0 vref ibias_h out_h outs_h outr_h hold_h gate_h vdda 0 js_core_wires
 vhold_in hold_in 0 {vhold}
 vhold_h hold_h 0 dc 0.33 ac 1
 iibias_h ibias_h 0 20u
@@ -87,7 +88,7 @@ vstrobe strobe_src 0 pulse({vdd} 0 3n 100p 100p 4n 12n)
 rstrobe strobe_src strobe 50
 cstrobe strobe 0 0.5p
 xcore_fall fall_in strobe vref ibias_f out_f outs_f outr_f hold_f gate_f vdda 0 js_core
-xwires_fall fall_in hold_f gate_f outs_f outr_f 0 js_core_wires
+xwires_fall fall_in strobe vref ibias_f out_f outs_f outr_f hold_f gate_f vdda 0 js_core_wires
 vfall fall_src 0 {vhold}
 rfall fall_src fall_in 1
 iibias_f ibias_f 0 20u
@@ -222,6 +223,7 @@ set step {model step: equivalent-time step through the tester attenuator
 .include NETLIST
 .include ROOT/spice/js_core.spice
 .include ROOT/spice/jelly_strobe.spice
+.include ROOT/build/netlist/wires.spice
 
 .param tsquare=10n tstrobe=10.02n width=1n edge=100p high=3n
 .param first_edge={width+0.8n} step_low=0.7 step_high=1.1 square=0
