@@ -21,8 +21,8 @@ bandwidth: equivalent-time step response through the tester attenuator
 * Tighten the charge tolerance of the step control
 * At the default of 10 fC the step on the sub-femtofarad route couplings went
 * unchecked, and a 20 ps step limit still moved the rail path's bandwidth by
-* 1.5 % at ff_hot. With 0.1 fC, a 100 ps limit reads every figure within
-* 0.1 % of a 20 ps one.
+* 1.5 % at ff_hot. With 0.1 fC, a 250 ps limit reads every figure within
+* 0.2 % of a 20 ps one.
 .option chgtol=1e-16
 
 
@@ -67,13 +67,13 @@ set wr_singlescale
 save v(strobe_src) v(test_src) v(rail_src) v(hold_out)
 
 * run quiet and step records with identical strobes
-tran 5p 1.17u 0 100p
+tran 5p 1.17u 0 250p
 let source = v(test_src) + v(rail_src)
 wrdata quiet.dat v(strobe_src) source v(hold_out)
 destroy all
 alterparam square=1
 reset
-tran 5p 1.17u 0 100p
+tran 5p 1.17u 0 250p
 let source = v(test_src) + v(rail_src)
 wrdata step.dat v(strobe_src) source v(hold_out)
 .endc

@@ -45,19 +45,19 @@ save v(hold_out) v(strobe_src)
 
 * run quiet, 250 MHz and 1 MHz records with identical strobes
 * The 102 strobes of one equivalent-time period set the length. With the
-* charge tolerance above, a 100 ps step limit reads the ratio within 0.1 % of
+* charge tolerance above, a 250 ps step limit reads the ratio within 0.2 % of
 * a 20 ps one, with a residual slope under 0.05 mV.
-tran 5p 1.2281u 0 100p
+tran 5p 1.2281u 0 250p
 wrdata quiet.dat v(strobe_src) v(hold_out)
 destroy all
 alterparam amplitude=0.02
 reset
-tran 5p 1.2281u 0 100p
+tran 5p 1.2281u 0 250p
 wrdata sine_fast.dat v(strobe_src) v(hold_out)
 destroy all
 alterparam frequency=1e6
 reset
-tran 5p 1.2281u 0 100p
+tran 5p 1.2281u 0 250p
 wrdata sine_slow.dat v(strobe_src) v(hold_out)
 .endc
 .end
