@@ -21,8 +21,8 @@ bandwidth: equivalent-time step response through the tester attenuator
 * Tighten the charge tolerance of the step control
 * At the default of 10 fC the step on the sub-femtofarad route couplings went
 * unchecked, and a 20 ps step limit still moved the rail path's bandwidth by
-* 1.5 % at ff_hot. With 0.1 fC, a 250 ps limit reads every figure within
-* 0.2 % of a 20 ps one.
+* 1.5 % at ff_hot. With 0.1 fC, a 250 ps limit reads every figure at ff_hot
+* and ss_hot within 0.2 % of a 20 ps one.
 .option chgtol=1e-16
 
 

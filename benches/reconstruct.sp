@@ -45,8 +45,9 @@ save v(hold_out) v(strobe_src)
 
 * run quiet, 250 MHz and 1 MHz records with identical strobes
 * The 102 strobes of one equivalent-time period set the length. With the
-* charge tolerance above, a 250 ps step limit reads the ratio within 0.2 % of
-* a 20 ps one, with a residual slope under 0.05 mV.
+* charge tolerance above, a 250 ps step limit reads the ratio at ff_hot within
+* 0.06 % of a 20 ps one, and within 0.21 % with a 6 ns strobe, with a
+* residual slope under 0.05 mV.
 tran 5p 1.2281u 0 250p
 wrdata quiet.dat v(strobe_src) v(hold_out)
 destroy all

@@ -94,9 +94,10 @@ Every figure below comes from the single run described above. That run
 covers the 50 ohm rail input resistor, the attenuator's res_high_po bias
 resistors, the counter's start and reset synchronisers and the bandwidth
 deck's 20 ps step limit. It came before the rail input resistor was
-shortened to 4.85 um (47 ohm at tt) and before the front end was drawn, and
-it has not been repeated since, so its rail-path figures are for the 5 um
-square.
+shortened to 4.85 um (47 ohm at tt), before the front end, the comparator
+and the top cell were drawn, and before the ``bandwidth`` deck took a 250 ps
+step limit with a tighter charge tolerance. It has not been repeated since,
+so its rail-path figures are for the 5 um square.
 
 Rows
 ----

@@ -146,8 +146,8 @@ quiet input and identical strobes.
 
 The main job is to reconstruct a rail waveform. With a 20 mV sine of
 250 MHz on the rail and 100 offset-rate strobes a period, the held samples
-trace the sine at 0.962 of the 1 MHz path gain at tt (``reconstruct`` bench,
-extracted core).
+trace the sine at 0.959 of the 1 MHz path gain at tt (``reconstruct`` bench,
+every leaf extracted).
 
 .. image:: reconstruct.png
 
@@ -194,61 +194,62 @@ spread over the corners.
      - ss_cold
      - ff_hot
    * - tau1, tester path
-     - 25.3 ps
-     - 47.8 ps
-     - 38.3 ps
-     - 22.8 ps
+     - 24.2 ps
+     - 46.6 ps
+     - 37.1 ps
+     - 21.9 ps
    * - tau2, slice from B to A
      - 12.8 ps
      - 15.5 ps
      - 12.4 ps
      - 13.3 ps
    * - tau_s, tester path
-     - 57.2 ps
-     - 64.5 ps
-     - 64.5 ps
-     - 50.3 ps
+     - 60.0 ps
+     - 67.3 ps
+     - 67.3 ps
+     - 53.1 ps
    * - tau_s, rail path
-     - 55.8 ps
-     - 78.0 ps
-     - 71.2 ps
-     - 45.6 ps
+     - 56.7 ps
+     - 78.9 ps
+     - 72.0 ps
+     - 46.7 ps
    * - Aperture delay
-     - 233 ps
-     - 285 ps
-     - 303 ps
+     - 234 ps
+     - 286 ps
+     - 304 ps
      - 196 ps
    * - Step delay, transistors
-     - 191 ps
-     - 236 ps
-     - 253 ps
-     - 159 ps
+     - 188 ps
+     - 232 ps
+     - 250 ps
+     - 156 ps
    * - Step delay, model
-     - 191 ps
-     - 240 ps
-     - 256 ps
-     - 158 ps
+     - 190 ps
+     - 239 ps
+     - 255 ps
+     - 157 ps
    * - -3 dB bandwidth, transistors, short step
-     - 2.42 GHz
-     - 1.78 GHz
-     - 1.89 GHz
-     - 2.80 GHz
+     - 2.28 GHz
+     - 1.70 GHz
+     - 1.80 GHz
+     - 2.61 GHz
    * - -3 dB bandwidth, model
-     - 2.35 GHz
-     - 1.79 GHz
-     - 1.94 GHz
-     - 2.64 GHz
+     - 2.28 GHz
+     - 1.76 GHz
+     - 1.90 GHz
+     - 2.56 GHz
    * - Model against transistors
-     - -3.1 %
-     - +0.8 %
-     - +2.5 %
-     - -5.9 %
+     - +0.3 %
+     - +3.7 %
+     - +5.7 %
+     - -2.0 %
 
 Every figure in this table is from the ``model`` bench of the sign-off run
-named under Characteristics, on the extracted core. Its transistor step is the bandwidth bench's with
-64 strobes instead of 116, and reads 0.3 to 0.7 % above the ``bandwidth``
-bench at each corner. The rail path's own step delay (``bandwidth`` bench,
-rail = 1) is 194, 231, 252 and 164 ps.
+named under Characteristics, with every leaf extracted. Its transistor step
+is the bandwidth bench's with 64 strobes instead of 116, at a 20 ps step
+limit and the default charge tolerance, and reads within 1.1 % of the
+``bandwidth`` bench at each corner. The rail path's own step delay
+(``bandwidth`` bench, rail = 1) is 192, 228, 250 and 162 ps.
 
 The aperture delay is the time from the STROBE fall (50 %) to the centroid of
 the switch's weighing, from the block runs. The step delay is the time from
@@ -280,16 +281,17 @@ rises and a good die can fail the screen.
 
 For offset, keep VTEST quiet, sweep VREF and take the 50 % point of the
 256-strobe count. In compare mode the path's trip point lies above VREF by a
-systematic offset of 4 to 14 mV over the corners, mostly from the comparator's kickback
-onto the floating hold node (``testmode`` bench, trip_offset_mv). Calibration
-removes it. The spread over mismatch is the offset row below.
+systematic offset of 9 to 18 mV over the corners, mostly from the
+comparator's kickback onto the floating hold node (``testmode`` bench,
+trip_offset_mv). Calibration removes it. The spread over mismatch is the
+offset row below.
 
 The offset sigma comes mostly from three matched pairs. Referred to the hold
 node at tt, by hand from the kit's matching coefficients, the followers
 (pfet_01v8_lvt W 40 L 0.35) give 4.15 mV, the comparator's input pair
 (nfet_01v8_lvt W 16 L 0.5) 2.96 mV and the follower current sources
 (pfet_01v8 W 60 L 0.5) 1.81 mV, a root sum of 5.41 mV. The 30-sample
-``offset`` runs read 5.13 to 5.23 mV at the four corners.
+``offset`` runs read 5.04 to 5.85 mV at the four corners.
 
 Decision noise
 ~~~~~~~~~~~~~~
@@ -309,41 +311,42 @@ Characteristics, and each is good to about 13 % from the count of decisions.
      - ss_hot
      - ff_hot
    * - Comparator, at its inputs (OUTS minus OUTR)
-     - 401 uV
-     - 438 uV
+     - 313 uV
      - 388 uV
+     - 313 uV
    * - Comparator, referred to the rail
-     - 1.75 mV
-     - 1.90 mV
-     - 1.72 mV
+     - 1.38 mV
+     - 1.69 mV
+     - 1.40 mV
    * - Compare readout and held sample (``noise_compare``), at the rail
-     - 1.36 mV
-     - 1.29 mV
-     - 1.42 mV
+     - 1.34 mV
+     - 1.27 mV
+     - 1.40 mV
    * - Whole decision path, at the rail
-     - 2.22 mV
-     - 2.29 mV
-     - 2.23 mV
+     - 1.93 mV
+     - 2.12 mV
+     - 1.98 mV
    * - Whole decision path, at the hold node
-     - 0.55 mV
-     - 0.57 mV
-     - 0.55 mV
+     - 0.48 mV
+     - 0.53 mV
+     - 0.49 mV
 
 The specification's 1.5 mV noise limit bounds the held-sample path, which
 meets it on both readouts. The whole decision path does not, and the
 comparator's own noise is the largest part. Over 256 strobes the count
 against VREF follows a cumulative Gaussian whose sigma is the decision path's
-noise at the hold node, so the curve is about 0.55 to 0.57 mV wide rather
+noise at the hold node, so the curve is about 0.48 to 0.53 mV wide rather
 than sharp. The noise is symmetric and does not move the 50 % point. One
 256-strobe count scatters by 8 counts about half, which puts its 50 % point
-within about 0.08 sigma, 0.05 mV, of the true one, far inside the offset
+within about 0.08 sigma, 0.04 mV, of the true one, far inside the offset
 limit. You can read the noise itself from the 16 % and 84 % points of the
 count. In a bandwidth test each strobe phase's level is found the same way,
 so the noise widens each transition of the count but leaves its middle in
 place. The real-number model draws the decision path's noise at the hold
 node as DECISION_NOISE, taken from this bench at each corner's own
-temperature, and its calibration curve in Model long records comes out 0.48
-to 0.58 mV wide, within 8 % of the noise it draws.
+temperature. Its calibration curve in Model long records came out 0.48 to
+0.58 mV wide, within 8 % of the noise it drew, in a record made before the
+comparator was drawn; those records have not been run again since.
 
 Real-number model
 -----------------
@@ -522,23 +525,116 @@ counts any unknown or high-impedance bit on ones or done.
 Layout
 ------
 
-The sampling core and the front end are drawn in Magic from the kit's device
-generators. In the core, the followers and their current sources are split
-and interleaved with dummies in their own wells, and every device on a fast
-gate is fingered. In the front end, the rail and tester attenuators share one
-7 by 7 array of MIM units in a common-centroid pattern, with a ring of dummy
-units whose plates are both tied to VSSA, and their bias strings sit below
-the array, mirrored about its centre. The two mux nfets are mirror images
-side by side, so the rail and tester paths see the same wiring. Every drawn
-leaf passes DRC in KLayout and Magic and matches its schematic in LVS, and
-so does the placement of the front end (``signoff/js_core.toml``).
+The whole macro is drawn in Magic from the kit's device generators. In the
+core, the followers and their current sources are split and interleaved with
+dummies in their own wells, and every device on a fast gate is fingered. In
+the front end, the rail and tester attenuators share one 7 by 7 array of MIM
+units in a common-centroid pattern, with a ring of dummy units whose plates
+are both tied to VSSA, and their bias strings sit below the array, mirrored
+about its centre. The two mux nfets are mirror images side by side, so the
+rail and tester paths see the same wiring.
+
+The comparator's input pair is one diffusion of eight fingers of W 4
+(TAIL, DRAINM, TAIL, DRAINP, TAIL, DRAINP, TAIL, DRAINM, TAIL), with INP on
+the outer two fingers at each end and INN on the middle four, so both halves
+share a centroid and both drains see two inner diffusion stripes. A dummy on
+its own diffusion, wholly on VSSA, stands at each end. The latch pairs, the
+reset devices and the tail are mirrored about the pair's axis, with CLK on
+that axis, and the SR latch and output stage sit below the core, away from
+the inputs.
+
+The top cell places the front end at the top, the core under the mux output
+and the comparator under the core, between the two risers of OUTS and OUTR.
+A substrate guard ring surrounds the switch, the hold capacitor and the
+follower inputs, and a second one the comparator. The routes of HOLD, the
+divided nodes, MUX, OUTS and OUTR keep at least 5 um from GATE, STROBE and
+CMP_CLK, and none of them crosses another, so no shield is needed. Every
+leaf, the front end's placement and the whole macro pass DRC in KLayout and
+Magic and match their schematics in LVS (``signoff/js_core.toml`` and
+``signoff/jelly_strobe_macro.toml``).
+
+.. image:: jelly_strobe.png
 
 .. image:: js_core.png
 
 .. image:: js_front_end.png
 
-The front-end leaves are judged on their extractions at tt, ss_hot and
-ff_hot (``signoff/js_core.toml``).
+.. image:: js_comparator.png
+
+Macro outline and pins
+~~~~~~~~~~~~~~~~~~~~~~
+
+The macro is 174.5 um wide and 264.67 um high (46185 um2). ``make`` writes
+its LEF (``build/lef/jelly_strobe.lef``), CLASS BLOCK, with every pin on its
+own metal and the rest of the drawing as obstruction. The positions below
+are from the macro's lower left corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Side
+     - Layer
+     - Position (um)
+   * - VRAIL
+     - left
+     - metal1
+     - y 95.15 to 97.20
+   * - VTEST
+     - right
+     - metal2
+     - y 100.17 to 101.17
+   * - VBIAS
+     - right
+     - metal2
+     - y 98.17 to 98.67
+   * - TEST_SEL
+     - right
+     - metal2
+     - y 90.21 to 90.61
+   * - VREF
+     - right
+     - metal3
+     - y 55.67 to 56.07
+   * - IBIAS
+     - right
+     - metal2
+     - y 28.17 to 28.67
+   * - STROBE
+     - bottom
+     - metal2
+     - x 62.30 to 62.70
+   * - HOLD_OUT
+     - bottom
+     - metal3
+     - x 72.30 to 72.70
+   * - CMP_CLK
+     - bottom
+     - metal3
+     - x 98.82 to 99.22
+   * - CMP_OUT
+     - bottom
+     - metal2
+     - x 107.98 to 108.30
+   * - VDDA
+     - bottom
+     - metal5
+     - x 78.60 to 82.60, a strap up to y 93.67
+   * - VSSA
+     - bottom
+     - metal5
+     - x 88.60 to 92.60, a strap up to y 93.67
+
+Place the macro with its left side towards the sampled rail, so that the
+VRAIL route is short. The counter js_counter is not part of the macro. It is
+synthesised and placed by the chip's own digital flow next to the bottom
+edge, where CMP_CLK and CMP_OUT leave the macro, and runs on the tile's
+logic supply. Its flow (Counter implementation above) closes timing with cmp
+arriving 2 ns after the rising edge of clk, which covers the comparator's
+delay limit of 1.5 ns and leaves 0.5 ns for the CMP_OUT route.
+
+The front-end leaves and the comparator are judged on their extractions at
+tt, ss_hot and ff_hot (``signoff/js_core.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -567,6 +663,12 @@ ff_hot (``signoff/js_core.toml``).
      - 47.3 ohm
      - 58.6 ohm
      - 44.0 ohm
+   * - Comparator
+     - systematic offset at its inputs, no mismatch
+     - within 0.3 mV
+     - -0.015 mV
+     - -0.005 mV
+     - 0.054 mV
 
 Each attenuator alone divides by 3.583 at tt on the extraction, against
 3.542 on the schematic, because Magic adds about 23 fF between the plates of
@@ -576,14 +678,12 @@ carries the same share.
 Characteristics
 ---------------
 
-Figures are from one ``signoff run`` of ``signoff/jelly_strobe.toml`` over
-its four corners, which ended in SIGNOFF PASS. The view is extracted for
-every drawn leaf: the edge driver, switch, hold capacitor, buffer, attenuator
-pair, test mux and rail input resistor are their capacitance-only
-extractions, with the front-end routes from the extraction of their
-placement. The comparator is a schematic with junction areas and estimated
-wire loads, as are the routes from MUX onwards, so the sign-off command
-labels these rows "schematic".
+Figures are from one ``signoff run`` of ``signoff/jelly_strobe.toml`` of
+commit 3a16822, over its four corners, which ended in SIGNOFF PASS. The view is extracted for every leaf: the edge driver, switch,
+hold capacitor, buffer, attenuator pair, test mux, rail input resistor and
+comparator are their capacitance-only extractions, and the routes between
+them come from the extraction of the drawn top cell, couplings between named
+nets included.
 The model rows are the real-number model with its parameters from the same
 run's block simulations. A dash marks a corner at which the row is not
 stated. Noise is at 100 C at each corner named, and offset and ratio
@@ -601,29 +701,29 @@ mismatch come from 30 fixed-seed mismatch samples at each corner named.
      - Bench
    * - -3 dB sampling bandwidth, tester path
      - at least 1 GHz
-     - 2.26 GHz
-     - 1.70 GHz
-     - 1.79 GHz
-     - 2.60 GHz
+     - 2.28 GHz
+     - 1.69 GHz
+     - 1.78 GHz
+     - 2.63 GHz
      - bandwidth
    * - Step peak over its value 1 ns later, tester path
      - at most 1.02
-     - 0.999
      - 1.000
-     - 0.995
+     - 1.001
+     - 0.996
      - 1.009
      - bandwidth
    * - -3 dB bandwidth, rail path from 1 ohm
      - at least 1 GHz
-     - 2.43 GHz
-     - 1.63 GHz
+     - 2.47 GHz
+     - 1.62 GHz
      - 1.81 GHz
-     - 2.94 GHz
+     - 2.96 GHz
      - bandwidth, rail=1
    * - Step peak over its value 1 ns later, rail path
      - at most 1.02
      - 1.002
-     - 0.997
+     - 0.998
      - 0.996
      - 1.014
      - bandwidth, rail=1
@@ -636,31 +736,31 @@ mismatch come from 30 fixed-seed mismatch samples at each corner named.
      - model_only
    * - Model bandwidth against the transistors
      - at most 15 %
-     - 0.4 %
-     - 3.6 %
-     - 5.4 %
-     - 2.3 %
+     - 0.3 %
+     - 3.7 %
+     - 5.7 %
+     - 2.0 %
      - model
    * - Rail reconstruction, 250 MHz over 1 MHz gain, 1 ns strobe
      - 0.9 to 1.1
      - 0.959
      - 0.953
      - 0.953
-     - 0.964
+     - 0.963
      - reconstruct
    * - The same with a 6 ns strobe
      - 0.9 to 1.1
      - 0.968
-     - 0.957
-     - 0.962
-     - 0.968
+     - 0.956
+     - 0.963
+     - 0.966
      - reconstruct
    * - Hold droop over 40 ns
      - at most 2 mV
      - \-
      - \-
      - \-
-     - 0.22 mV
+     - 0.23 mV
      - droop
    * - Rail-referred noise per sample, HOLD_OUT readout, estimate
      - at most 1.5 mV
@@ -671,24 +771,24 @@ mismatch come from 30 fixed-seed mismatch samples at each corner named.
      - noise
    * - Rail-referred noise per sample, comparator readout, estimate
      - at most 1.5 mV
-     - 1.37 mV
-     - 1.30 mV
+     - 1.34 mV
+     - 1.27 mV
      - \-
-     - 1.44 mV
+     - 1.40 mV
      - noise_compare
    * - Comparator noise at its inputs, from an S-curve
      -
-     - 401 uV
-     - 438 uV
-     - \-
+     - 313 uV
      - 388 uV
+     - \-
+     - 313 uV
      - decision_noise
    * - Rail-referred noise per decision, whole compare path
      - goal 1.5 mV, missed
-     - 2.23 mV
-     - 2.31 mV
+     - 1.93 mV
+     - 2.12 mV
      - \-
-     - 2.25 mV
+     - 1.98 mV
      - decision_noise
    * - Bias resistor noise below 10 kHz in .noise
      - at least 1 uV
@@ -699,14 +799,14 @@ mismatch come from 30 fixed-seed mismatch samples at each corner named.
      - noise
    * - Offset sigma at the hold node, 30 samples
      - at most 6 mV
-     - 5.32 mV
-     - 5.42 mV
-     - 5.54 mV
-     - 5.20 mV
+     - 5.36 mV
+     - 5.48 mV
+     - 5.85 mV
+     - 5.04 mV
      - offset
    * - Power with a 100 MHz strobe
      - at most 1 mW
-     - 0.770 mW
+     - 0.774 mW
      - \-
      - \-
      - \-
@@ -720,21 +820,21 @@ mismatch come from 30 fixed-seed mismatch samples at each corner named.
      - attenuator
    * - Hold-node level
      - at most 0.5 V
-     - 0.403 V
      - 0.402 V
-     - 0.403 V
-     - 0.399 V
+     - 0.402 V
+     - 0.401 V
+     - 0.407 V
      - attenuator
    * - Rail-to-hold ratio
      - 4 within 3 %
-     - 4.050
-     - 4.033
-     - 4.031
-     - 4.072
+     - 4.051
+     - 4.034
+     - 4.032
+     - 4.073
      - attenuator
    * - Rail over tester attenuator ratio, 30 samples, largest
      - within 1 %
-     - 0.078 %
+     - -0.069 %
      - \-
      - \-
      - \-
@@ -783,38 +883,38 @@ mismatch come from 30 fixed-seed mismatch samples at each corner named.
      - buffer
    * - Comparator decision for 1 mV at the hold node
      - at most 1.5 ns
-     - 0.62 ns
-     - 0.86 ns
      - 0.80 ns
-     - 0.76 ns
+     - 1.15 ns
+     - 1.12 ns
+     - 0.99 ns
      - comparator
    * - Comparator decision for 0.1 mV at the hold node
      - at most 1.5 ns
-     - 0.67 ns
-     - 0.95 ns
-     - 1.00 ns
-     - 0.79 ns
+     - 0.86 ns
+     - 1.26 ns
+     - 1.35 ns
+     - 1.06 ns
      - comparator
    * - Supply current 50 us after power-up, from settled
      - at most 1 %
-     - 0.00 %
+     - 0.02 %
      - 0.09 %
-     - 0.12 %
-     - 0.00 %
+     - 0.11 %
+     - 0.01 %
      - powerup
    * - Held level 50 us after power-up, from settled
      - at most 0.5 mV
-     - 0.01 mV
+     - 0.03 mV
      - 0.06 mV
-     - 0.10 mV
-     - 0.01 mV
+     - 0.13 mV
+     - 0.02 mV
      - powerup
    * - Held-level step at a TEST_SEL change
      - at most 15 mV
-     - 5.9 mV
-     - 4.8 mV
+     - 6.0 mV
+     - 4.9 mV
      - 4.6 mV
-     - 8.4 mV
+     - 8.6 mV
      - testmode_switch
    * - Test-mode count and decision errors in one window
      - 0
@@ -825,17 +925,17 @@ mismatch come from 30 fixed-seed mismatch samples at each corner named.
      - testmode
    * - Test-mode trip point above VREF
      -
-     - 4.8 mV
-     - 14.0 mV
-     - 6.4 mV
-     - 7.2 mV
+     - 9.4 mV
+     - 18.0 mV
+     - 10.7 mV
+     - 13.0 mV
      - testmode
 
 The counter's rows are in Counter implementation above. The tester path's
 bandwidth is set largely by the pole that the tester's 50 ohm makes with the
 attenuator's C1 in series with the rest of the island, and the rail input
 resistor gives the rail path the same pole. The 2 GHz stretch goal at the
-slow corners is missed on both paths, at 1.70 GHz (tester) and 1.63 GHz
+slow corners is missed on both paths, at 1.69 GHz (tester) and 1.62 GHz
 (rail) at ss_hot. Without the rail input resistor the rail path read 3.5 to
 6.9 GHz, but a rail step that arrived within a few hundred picoseconds of
 the sampling edge was held up to 4.8 % high at ff_hot, because the follower

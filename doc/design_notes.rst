@@ -394,6 +394,16 @@ SR latch loading the latch outputs
    1 mV. Two inverters now buffer each output, and the memory is under 0.1 mV
    (``comparator`` bench).
 
+Decision memory on the schematic
+   Driven from ideal sources at 0.84 V, the schematic comparator repeats its
+   last decision up to 0.28 mV past its trip point at tt and 0.14 mV at
+   ff_hot, more than the 0.1 mV above, which the ``comparator`` bench read
+   through the followers. A bisection at a constant input then finds one edge
+   of that band, so the ``comparator_offset`` bench presets a high decision
+   and probes, then presets a low one and probes, and takes the middle of the
+   two trip points. The drawn comparator's extraction shows no memory at any
+   corner, and every comparator row now runs on it.
+
 Kickback onto the follower outputs
    The tail step coupled 75 mV onto the follower outputs, and through the
    follower's gate capacitance 34 mV onto the floating hold node. A narrower tail
@@ -749,6 +759,27 @@ Sign-off time
    for each strobe width of ``reconstruct``, 1 min 35 s for each ``bandwidth``
    case and 1 min for ``powerup``, all under the 5 minute benchmark.
 
+Sign-off time with the whole macro drawn
+   A clean-clone CI run once the front end had landed, before the
+   comparator and the top cell, took 22 min 02 s on 8 cores, with other work
+   on the machine, and 134 core-minutes: about 133 for
+   ``signoff/jelly_strobe.toml``, 0.9 for ``signoff/js_core.toml`` and 0.1
+   for the build and tests. The drawn comparator then entered every bench,
+   its decision-noise run grew, and the macro's configuration came on top.
+   Three changes took time back. The offset bisection no longer probes the
+   ends of its range unless it stays at one, and its range is halved with
+   one step fewer, which keeps its grid and every sample's figure. The
+   decision-noise bench lets one finger of each role stand for its
+   siblings. The ``reconstruct`` and ``bandwidth`` decks took a 100 ps step
+   limit with a tighter charge tolerance (entry "Held-sample scatter from
+   the charge tolerance" under Layout). A clean clone then took 24 min 41 s and 152
+   core-minutes, 139 for the whole circuit, 12 for the macro and 1.5 for the
+   leaves, over the 150 core-minute aim. With a 250 ps limit in those two
+   decks, the three configurations, run side by side on 8 cores at commit
+   3a16822, took 126 core-minutes for the whole circuit, 10.4 for the macro
+   and 1.5 for the leaves, about 138 in all with the build and tests. Each
+   configuration's line in the CI log gives its own wall and CPU time.
+
 Model bench record too short for a slow switch
    The planted narrow mux device put the tracking time constant near 300 ps
    at ss_hot, and the ``model`` bench stopped, because 0.7 % of the weight
@@ -788,11 +819,14 @@ Unknown test of a concatenation in Icarus
 Layout
 ------
 
-The sampling core is drawn by ``layout/js_core.tcl`` and the front end by
+The sampling core is drawn by ``layout/js_core.tcl``, the front end by
 ``layout/js_attenuator_pair.tcl``, ``layout/js_test_mux.tcl`` and
 ``layout/js_rail_input.tcl``, which ``layout/js_front_end.tcl`` places with
-their routes (``make layout``). Figures in this section are from the
-extracted leaves, with the rows of ``signoff/js_core.toml``.
+their routes, and the comparator by ``layout/js_comparator.tcl``.
+``layout/jelly_strobe.tcl`` places the front end, the core and the
+comparator in the macro's top cell (``make layout``). Figures in this section
+are from the extracted leaves, with the rows of ``signoff/js_core.toml``,
+unless another configuration is named.
 
 Generators draw at the origin
    The kit's ``sky130::*_draw`` procedures set the box to the origin before
@@ -980,3 +1014,130 @@ Offset samples with the extracted front end
    of front-end subcircuits that the bench never instantiates, so the 30
    fixed-seed samples fall on other draws, and the buffer and comparator are
    unchanged. Both rows keep 0.46 mV or more of margin.
+
+Comparator input pair
+   With one finger a half, a common-centroid row in one diffusion gives one
+   drain both end stripes, about 2 to 3 fF more than the other. The pair is
+   now eight fingers of W 4 whose halves share their drains (TAIL, DRAINM,
+   TAIL, DRAINP, TAIL, DRAINP, TAIL, DRAINM, TAIL), with a dummy wholly on
+   VSSA on its own diffusion at each end, so that LVS drops it. Magic couples
+   nets up to 8 um apart, and at tt 0.1 fF more on DRAINM moves the trip
+   point by 0.6 mV to ground, 0.44 mV to TAIL and 1.06 mV to CLK. The
+   extracted wiring of the mirrored pairs then read 4.818 and 4.730 fF (INP,
+   INN), 5.987 and 5.992 fF (DRAINM, DRAINP), 5.188 and 5.138 fF (OUTM, OUTP),
+   2.064 and 2.064 fF (STAGEM, STAGEP) and 2.356 and 2.379 fF (LATCHM,
+   LATCHP). The remaining offset is partly a cancellation: DRAINM keeps
+   0.084 fF more to VSSA, while DRAINP has 0.047 fF more to TAIL and 0.037 fF
+   more to the opposite latch output. Giving OUTM rather than OUTP the
+   crossing track nearer the pull-downs took the systematic offset from 0.13
+   to 0.21 mV down to -0.015, -0.005 and 0.054 mV at tt, ss_hot and ff_hot
+   (``comparator_offset`` bench, extracted comparator).
+
+Comparator systematic offset at ff_hot
+   At ff_hot, the only 1.98 V corner, inputs held at 0.84 V drive both pair
+   drains down to the tail before the latch regenerates, and the trip point
+   moved between -2.8 and +2.7 mV with the solver's compatibility setting
+   alone. The ``comparator_offset`` bench holds its inputs at 0.63 V there,
+   the follower outputs' level at that corner (``comparator`` bench), and at
+   0.84 V at the other corners.
+
+Comparator fault
+   The planted fault runs DRAINM's metal2 route to its reset device 2.4 um
+   past its DRAINP mirror, 0.28 fF more on DRAINM alone. It passes DRC and
+   LVS, and the offset row reads 1.19 to 1.45 mV against its 0.3 mV bound.
+
+Via4 under Magic's rules
+   ``via`` in ``layout/draw.tcl`` painted a 0.8 um via4 cut, but Magic's via4
+   includes its metal4 enclosure and must be 1.18 um wide, so every via4 of
+   the top cell failed Magic's DRC. ``via`` now paints it 1.18 um wide.
+
+Top cell against a moved comparator
+   The top cell was first drawn against a comparator whose rails later moved,
+   and LVS of the macro then found VDDA and VSSA shorted through a via on the
+   old VDDA rail. The comparator's box, input, clock, output and rail
+   positions are now a few variables at the head of
+   ``layout/jelly_strobe.tcl``, read off the drawn comparator, and LVS of the
+   macro passes.
+
+Route loads from the hierarchical extraction
+   Read from Magic's hierarchical .ext files, the parent-level loads lost
+   substrate capacitance against a flat extraction: 5.8 fF on VBIAS, 2.4 fF
+   on DIVA, 2.2 fF on DIVB, and the typed 3.5 and 4.0 fF on DIVA and DIVB had
+   carried that loss. ``scripts/wires.tcl`` now takes each level's loads as its
+   flat extraction less its leaves' (``scripts/wires_extract.tcl``), and the
+   leaves with the generated ``js_core_wires`` and ``jelly_strobe_wires``
+   match a flat extraction of the macro within 0.014 fF on every pair of
+   named nets. A few small negative couplings remain (OUTS to OUTR,
+   -0.12 fF), where a level's strap shields a leaf's own coupling.
+
+Estimated route loads against the drawn ones
+   The typed estimates had put 8 fF on each of OUTS and OUTR, 6 fF on MUX and
+   5 fF on CMP_OUT. The drawn top cell gives 1.8 and 1.1 fF of top-level
+   route on OUTS and OUTR, 3.4 fF on MUX and 0.27 fF on CMP_OUT, with the
+   couplings between named nets kept. With the loads of js_core and the
+   front end alone, before the top cell was drawn, and the schematic
+   comparator, the comparator's delay at tt fell from 0.62 to 0.60 ns
+   (``comparator`` bench), because the 5 fF CMP_OUT estimate was gone.
+
+Comparator delay on the extraction
+   The extracted comparator is slower than its schematic: the decision for
+   1 mV reads 0.80 ns at tt and 1.15 ns at ss_hot against 0.62 and 0.86 ns,
+   and for 0.1 mV 1.35 ns at ss_cold against 1.00 ns (``comparator`` bench),
+   under the 1.5 ns limit with 0.15 ns to spare. The drawn drain and latch
+   nodes carry 2 to 6 fF of wiring each (entry "Comparator input pair").
+   The counter's flow takes CMP_OUT 2 ns after the CMP_CLK rise, which
+   covers the limit.
+
+Test-mode trip point with the extracted comparator
+   The path's trip point in the ``testmode`` bench moved from 4.8 to 14.0 mV
+   above VREF over the corners to 9.4 to 18.0 mV, while the comparator alone
+   trips within 0.06 mV of zero (``comparator_offset`` bench). The shift is
+   the path's, and the earlier entry "Kickback onto the follower outputs"
+   names the likely mechanism, the comparator's kickback onto the floating
+   hold node through the follower's gate capacitance, whose charge grows
+   with the drawn nodes. It was not traced further. Test-mode calibration
+   removes it, and the offset rows, which judge the spread over mismatch,
+   are met.
+
+Held-sample scatter from the charge tolerance
+   With the drawn routes, the ``reconstruct`` deck stopped at ss_cold,
+   ff_hot and tt with a 6 ns strobe: the residual slope between its records
+   reached 0.11 to 0.20 mV against the 0.1 mV limit. Each held sample of a
+   quiet record at ff_hot scattered by 0.07 to 0.1 mV from strobe to strobe,
+   against none before, with or without the extracted comparator. ngspice's
+   default charge tolerance of 10 fC lets every capacitor's charge error
+   pass, so the step on the new sub-femtofarad couplings went unchecked and
+   only the 20 ps limit held the step down. With a 10 ps limit, the scatter
+   fell to 0.01 mV. With the charge tolerance at 0.1 fC it stayed under
+   0.01 mV even with a 100 or 250 ps limit. At ff_hot the ratios read 0.9626
+   (0.9679 with a 6 ns strobe) with a 20 ps limit at that tolerance, 0.9626
+   (0.9679) with 100 ps and 0.9632 (0.9662) with 250 ps, against 0.9635
+   (0.9682) in the last run before the top cell. The ``reconstruct`` and
+   ``bandwidth`` decks now set ``chgtol=1e-16`` and a 250 ps limit, which
+   takes a fifth to a third off each run. In the ``bandwidth`` deck, the
+   tighter tolerance moved the rail path at ff_hot from 2.914 to 2.956 GHz
+   with a 20 ps limit, and 250 ps reads every figure at ff_hot and ss_hot
+   within 0.2 % of that. It also brought the leaves' overshoot (1.0087 and
+   1.0144 at 20 ps) onto the whole macro's extraction (1.0087 and 1.0144).
+
+Offset samples with the extracted comparator
+   With the comparator extracted, the offset rows read 5.36 mV at tt and
+   5.85 mV at ss_cold, against 5.32 and 5.54 mV before. Each finger of the
+   extracted pair draws its own mismatch, so the 30 fixed-seed samples fall
+   on other draws, and the sigma of 30 samples is itself uncertain by about
+   13 %. The ss_cold row keeps 0.15 mV of margin.
+
+Decision noise with the extracted comparator
+   ``scripts/decision_noise.tcl`` found the input pair and the latch pairs by
+   their nets on six devices, and stopped on the extraction, where each finger
+   is a device of its own with drain and source in either order. With a
+   noise source on every finger, the decisions took about 510 s a corner.
+   Fingers of one size between the same nets see the same bias, so one of
+   them now stands for all, with its noise power times their count, and each
+   corner takes about 330 s. At 100 C the comparator's noise at its inputs
+   reads 313, 388 and 313 uV (tt, ss_hot, ff_hot) against 401, 438 and 388 uV on the
+   schematic, and the decision path 1.93, 2.12 and 1.98 mV against 2.22 to 2.29 mV
+   (``decision_noise`` bench). Lower noise is the direction expected from
+   the drawn drain and latch nodes, 2 to 6 fF each, which lengthen the
+   integration before the latch regenerates. The change was not separated
+   from the 13 % uncertainty of the count.

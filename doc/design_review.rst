@@ -5,7 +5,8 @@ The plan was reviewed twice, each time by reading the specification and the
 plan alone and working concrete cases through them. The first review came
 before design work. The cases of the second were then checked against the
 first-cut circuit, by the run named in the last column. A third review read
-the drawn core and the plan of the work after it. The
+the drawn core and the plan of the work after it, and a fourth the buffer's
+lag, the decision noise and the plan of drawing the rest of the macro. The
 table keeps every fault that was shown, its severity, the fix taken, and the
 bench or test in this repository that covers it. Benches are those of
 ``signoff/jelly_strobe.toml``. Where a bench is listed as open, its row stands in
@@ -267,8 +268,8 @@ Review of the drawn core
 The third review took the signed-off design as netlists, benches and
 waveforms from a clean-clone sign-off run, with cases kept outside this
 repository, and the plan of the work that followed. D7 and D8 belong to the
-drawing of the front end, the comparator and the top cell. The front end is
-now drawn, so D7 is half done and D8 is covered.
+drawing of the front end, the comparator and the top cell, which are now
+drawn, so both are closed.
 
 .. list-table::
    :header-rows: 1
@@ -348,14 +349,18 @@ now drawn, so D7 is half done and D8 is covered.
        estimated wire loads, with no top cell, pins or LEF, so the match of
        the two attenuators has never been drawn.
      - high
-     - Half done. The two attenuators are drawn as one common-centroid array
-       with a ring of dummies, and the mux and rail input resistor beside
-       it. Each passes DRC and LVS, sign-off simulates their extractions,
-       and the front-end routes come from an extraction of their placement.
-       The comparator, the top cell, its pins and its LEF are still open.
+     - Closed. The two attenuators are drawn as one common-centroid array
+       with a ring of dummies, with the mux and rail input resistor beside
+       it, and the comparator with a common-centroid input pair. The top
+       cell places the front end, the core and the comparator with their
+       routes, supply straps, guard rings and pins, and ``make`` writes its
+       LEF. Sign-off simulates every leaf's extraction with route loads from
+       the top cell's own extraction, and the whole macro's extraction in its
+       own configuration.
      - ``signoff/js_core.toml`` (rows pair_ratio_match, mux_on_resistance,
-       rail_input_resistance), ``attenuator_match`` bench on the extracted
-       pair; comparator and top cell open
+       rail_input_resistance, comparator_offset),
+       ``signoff/jelly_strobe_macro.toml`` (drc, lvs, pex, lef and the macro
+       rows)
    * - D8
      - Once the attenuator and mux carry layout keys, the two circuit faults
        patch schematics that no row simulates.
@@ -384,3 +389,110 @@ now drawn, so D7 is half done and D8 is covered.
        and the buffer and comparator benches run at each corner's own held
        level.
      - ``buffer`` and ``comparator`` benches
+
+Review of the buffer's lag and the decision noise
+-------------------------------------------------
+
+The fourth review read the design after the three attempts on the 2 GHz
+stretch and the decision-noise bench, with a clean-clone CI run, and then
+the plan of drawing the comparator and the top cell. E1 to E5 came from the
+first reading, and E6 to E10 from working cases through that plan by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The stretch reads 1.77 GHz at ss_hot and 1.88 GHz at ss_cold, and
+       each of three attempts on the follower lag broke another row.
+     - high
+     - Closed as out of reach. The three records stand on the locked row,
+       which stays printed as unmet with its best figure in
+       ``signoff/pending``.
+     - row bandwidth_stretch, ``bandwidth`` bench
+   * - E2
+     - The rail overshoot read 1.0167 at ff_hot against 1.02, and drawing
+       the routes changes the follower's load.
+     - high
+     - The two overshoot rows were run first after each drawing step. With
+       the whole macro drawn they read 1.0089 and 1.0143 at ff_hot on the
+       leaves with the generated route loads, and 1.0087 and 1.0143 on the
+       macro's own extraction.
+     - rows bandwidth_overshoot, bandwidth_rail_overshoot, macro_overshoot,
+       macro_rail_overshoot
+   * - E3
+     - The comparator sets the compare path's resolution and a third of its
+       offset, and a drawn comparator adds a systematic offset from its
+       routes.
+     - medium
+     - Drawn with a common-centroid input pair and mirrored latch, with no
+       change of size. Its extraction has its own systematic-offset row, at
+       most 0.3 mV at its inputs, a twentieth of the offset limit; it reads
+       -0.015 to 0.054 mV.
+     - row comparator_offset (``signoff/js_core.toml``)
+   * - E4
+     - CI spent 121 of its 150 core-minutes before the front end, comparator
+       and top cell were extracted.
+     - medium
+     - The design notes give each configuration's core-minutes before and
+       after the drawing. Time came back from the offset samples (no probe
+       at a range end that the bisection leaves) and from the
+       ``reconstruct`` and ``bandwidth`` decks (a tighter charge tolerance
+       with a coarser step limit, each figure checked at ff_hot within
+       0.21 % of a 20 ps run at that tolerance), with the offset figures
+       unchanged.
+     - design notes, "Sign-off time with the whole macro drawn"
+   * - E5
+     - A newcomer cannot see which views each block has.
+     - low
+     - The README has a table of the blocks with their schematic, layout,
+       bench, own row and model parameters.
+     - README
+   * - E6
+     - With one-finger halves, one drain of the input pair gets both end
+       stripes, and a dummy sharing the pair's diffusion is not dropped by
+       LVS.
+     - high
+     - Halves of four fingers that share their drains, dummies on their own
+       diffusion wholly on VSSA, and the extracted capacitances of the
+       mirrored nets compared before the offset row was read (design notes,
+       "Comparator input pair").
+     - ``signoff/js_core.toml`` (lvs, row comparator_offset), fault
+       comparator_drain_route_long
+   * - E7
+     - The whole macro's LVS would read the estimated wire capacitors.
+     - high
+     - ``make`` writes the macro's LVS schematic without the wire instances
+       (``build/netlist/jelly_strobe.spice``), and the benches keep their
+       loads.
+     - ``signoff/jelly_strobe_macro.toml`` (lvs), fault macro_pins_exchanged
+   * - E8
+     - Hand-typed wire loads to VSSA leave every coupling between CMP_CLK,
+       STROBE or GATE and OUTS, OUTR, MUX or HOLD unjudged.
+     - high
+     - ``make`` writes ``js_core_wires`` and ``jelly_strobe_wires`` from the
+       drawn top cell's extraction, with the couplings between named nets
+       kept, so every row of ``signoff/jelly_strobe.toml`` sees the drawn
+       routes. The macro's configuration judges both overshoot rows and both
+       paths' bandwidth on its whole extraction.
+     - every row of ``signoff/jelly_strobe.toml``, rows macro_bandwidth,
+       macro_overshoot, macro_bandwidth_rail, macro_rail_overshoot
+   * - E9
+     - A met row moved to ``signoff/pending`` would let a regression land.
+     - high
+     - No met row moved. ``signoff/pending`` holds only the two stretch
+       rows, and every new row of the drawing is met.
+     - ``signoff/pending``
+   * - E10
+     - A whole run of the whole-circuit configuration took 145 core-minutes
+       in the record, before another configuration.
+     - medium
+     - Measured from a clean clone once the front end had landed, and again
+       at the end. The pin fault fails on LVS alone.
+     - design notes, "Sign-off time with the whole macro drawn"
+
