@@ -58,6 +58,7 @@ proc comparator_devices {path} {
 # count. Each of the six roles must be found.
 proc noisy_devices {devices} {
     set groups {}
+    set fingers {}
     set roles {}
     foreach device $devices {
         lassign [string tolower $device] name drain gate source body model
@@ -71,17 +72,15 @@ proc noisy_devices {devices} {
         }
         set sizes [lsearch -all -inline -regexp [string tolower [lrange $device 6 end]] {^(w|l)=}]
         set key [list $gate [lsort [list $drain $source]] $body $model [lsort $sizes]]
-        if {[dict exists $groups $key]} {
-            dict set groups $key [list [lindex [dict get $groups $key] 0] \
-                [expr {[lindex [dict get $groups $key] 1] + 1}]]
-        } else {
-            dict set groups $key [list $device 1]
+        if {![dict exists $groups $key]} {
+            dict set groups $key $device
         }
+        dict incr fingers $key
     }
     if {[dict size $roles] != 6} {
         error "decision_noise: found the roles [lsort [dict keys $roles]] in js_comparator, expected the input pair and two latch pairs"
     }
-    return [dict values $groups]
+    return [lmap key [dict keys $groups] {list [dict get $groups $key] [dict get $fingers $key]}]
 }
 
 # Name a comparator net as the bench sees it

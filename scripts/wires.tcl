@@ -23,15 +23,21 @@ proc wires::reset {ext_folder} {
     variable resolved {}
 }
 
-# Read the subcircuits of a SPICE file, leaving out the wire subcircuits
-proc wires::read_schematic {path} {
-    variable schematics
+# Read a whole file, which must exist
+proc wires::read_text {path} {
     if {![file exists $path]} {
         error "wires: $path: no such file"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Read the subcircuits of a SPICE file, leaving out the wire subcircuits
+proc wires::read_schematic {path} {
+    variable schematics
+    set text [wires::read_text $path]
 
     # Join continuation lines
     set statements {}
@@ -72,12 +78,7 @@ proc wires::read_schematic {path} {
 # Read the port lists of the leaves' own netlists
 proc wires::read_ports {path} {
     variable leaf_ports
-    if {![file exists $path]} {
-        error "wires: $path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [wires::read_text $path]
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $words 0]] eq ".subckt"} {
@@ -129,13 +130,8 @@ proc wires::extraction {name} {
         return [dict get $extractions $name]
     }
     set path [file join $folder $name.ext]
-    if {![file exists $path]} {
-        error "wires: $path: no such file"
-    }
     puts "wires: reading $name.ext"
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [wires::read_text $path]
 
     set ext [dict create cscale {} uses {} ports {} nodes {} substrates {} caps {} merges {} equivs {}]
     set line_number 0
