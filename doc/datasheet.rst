@@ -103,7 +103,9 @@ Ports
      - comparator reference, buffered by the replica follower
    * - HOLD_OUT
      - output
-     - 0.24 to 0.32 V
+     - 0.24 to 0.32 V at the sign-off corners. At skewed process (fast
+       nfet, slow pfet) HOLD_OUT falls below this range and its gain
+       depends on the held level.
      - held sample through the two-stage buffer
    * - CMP_OUT
      - output
@@ -131,8 +133,8 @@ slow corners.
 
 After power-up, wait 50 us with the strobes running before you measure. The
 mirror's gate filter sets this wait. At 50 us the supply current, which the
-mirror sets, lies within 0.12 % of its settled value and the held level
-within 0.06 mV at ss_cold, the slowest corner (``powerup`` bench, extracted
+mirror sets, lies within 0.11 % of its settled value and the held level
+within 0.13 mV at ss_cold, the slowest corner (``powerup`` bench, extracted
 core). After a change of TEST_SEL or a restart of the strobes, wait 5 tau_b
 (29 us at the slow corners). A TEST_SEL change moves the held
 level by about 6 mV at tt, which then decays with tau_b (``testmode_switch``
@@ -251,11 +253,13 @@ limit and the default charge tolerance, and reads within 1.1 % of the
 ``bandwidth`` bench at each corner. The rail path's own step delay
 (``bandwidth`` bench, rail = 1) is 192, 228, 250 and 162 ps.
 
-The aperture delay is the time from the STROBE fall (50 %) to the centroid of
-the switch's weighing, from the block runs. The step delay is the time from
-the STROBE fall to the instant at which a step at the input pin reaches half
-its height in the held sample, from the transistor step, so it counts the
-source pole too. A sample taken by a STROBE fall at t holds the input at about
+Both delays are measured from the 50 % fall of a 50 ohm STROBE source with 0.5
+pF on the pin, which the pin trails by about 25 ps, near the time constant of
+that 50 ohm and 0.5 pF. The aperture delay is the time from that fall to the
+centroid of the switch's weighing, from the block runs. The step delay is the
+time from that fall to the instant at which a step at the input pin reaches
+half its height in the held sample, from the transistor step, so it counts the
+source pole too. A sample taken by a source fall at t holds the input at about
 t plus the step delay. Align your strobes with it.
 
 .. image:: step.png
@@ -280,11 +284,10 @@ larger step swings the hold node above 0.5 V, where the switch resistance
 rises and a good die can fail the screen.
 
 For offset, keep VTEST quiet, sweep VREF and take the 50 % point of the
-256-strobe count. In compare mode the path's trip point lies above VREF by a
-systematic offset of 9 to 18 mV over the corners, mostly from the
-comparator's kickback onto the floating hold node (``testmode`` bench,
-trip_offset_mv). Calibration removes it. The spread over mismatch is the
-offset row below.
+256-strobe count. In compare mode the path trips near VREF, moved by the
+comparator's kickback, which also reaches VREF through the replica
+follower, so the shift depends on VREF's source impedance. Calibration
+removes it. The spread over mismatch is the offset row below.
 
 The offset sigma comes mostly from three matched pairs. Referred to the hold
 node at tt, by hand from the kit's matching coefficients, the followers
@@ -437,7 +440,8 @@ is low.
      - gate fall of the edge driver on the drawn core
    * - APERTURE_DELAY
      - s
-     - STROBE fall (50 %) to the effective sampling instant
+     - fall (50 %) of the STROBE source of Sampling instant and transfer to
+       the effective sampling instant
      - the same weighing as tau1
    * - PEDESTAL
      - V
@@ -923,7 +927,8 @@ mismatch come from 30 fixed-seed mismatch samples at each corner named.
      - 0
      - 0
      - testmode
-   * - Test-mode trip point above VREF
+   * - Hold node minus VREF 0.1 ns after the CMP_CLK rise, at the
+       decision change, VREF from 1 kohm
      -
      - 9.4 mV
      - 18.0 mV

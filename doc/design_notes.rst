@@ -1089,15 +1089,17 @@ Comparator delay on the extraction
    covers the limit.
 
 Test-mode trip point with the extracted comparator
-   The path's trip point in the ``testmode`` bench moved from 4.8 to 14.0 mV
-   above VREF over the corners to 9.4 to 18.0 mV, while the comparator alone
-   trips within 0.06 mV of zero (``comparator_offset`` bench). The shift is
-   the path's, and the earlier entry "Kickback onto the follower outputs"
-   names the likely mechanism, the comparator's kickback onto the floating
-   hold node through the follower's gate capacitance, whose charge grows
-   with the drawn nodes. It was not traced further. Test-mode calibration
-   removes it, and the offset rows, which judge the spread over mismatch,
-   are met.
+   The ``testmode`` bench's trip_offset_mv is the hold node minus VREF
+   0.1 ns after the CMP_CLK rise, at the decision change, with VREF driven
+   through 1 kohm (jelly-strobe datasheet, Characteristics). By then the comparator's
+   kickback has moved both: it reaches the floating hold node through the
+   follower's gate capacitance and VREF through the replica follower. So
+   the figure is not the held sample's trip against VREF, and the shift
+   depends on VREF's source impedance, which the bench does not vary. The
+   figure grew with the drawn comparator, while the comparator alone trips
+   within 0.06 mV of zero (``comparator_offset`` bench). Test-mode
+   calibration removes the shift, and the offset rows, which judge the
+   spread over mismatch, are met.
 
 Held-sample scatter from the charge tolerance
    With the drawn routes, the ``reconstruct`` deck stopped at ss_cold,
