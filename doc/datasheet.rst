@@ -253,14 +253,14 @@ limit and the default charge tolerance, and reads within 1.1 % of the
 ``bandwidth`` bench at each corner. The rail path's own step delay
 (``bandwidth`` bench, rail = 1) is 192, 228, 250 and 162 ps.
 
-Both delays are measured from the 50 % fall of a 50 ohm STROBE source with 0.5
-pF on the pin, which the pin trails by about 25 ps, near the time constant of
-that 50 ohm and 0.5 pF. The aperture delay is the time from that fall to the
-centroid of the switch's weighing, from the block runs. The step delay is the
-time from that fall to the instant at which a step at the input pin reaches
-half its height in the held sample, from the transistor step, so it counts the
-source pole too. A sample taken by a source fall at t holds the input at about
-t plus the step delay. Align your strobes with it.
+Both delays are measured from the 50 % fall of a 50 ohm STROBE source with
+0.5 pF on the pin, which the pin trails by about 25 ps, near the time constant
+of that 50 ohm and 0.5 pF. The aperture delay is the time from that fall to
+the centroid of the switch's weighing, from the block runs. The step delay is
+the time from that fall to the instant at which a step at the input pin
+reaches half its height in the held sample, from the transistor step, so it
+counts the source pole too. A sample taken by a source fall at t holds the
+input at about t plus the step delay. Align your strobes with it.
 
 .. image:: step.png
 
@@ -440,8 +440,8 @@ is low.
      - gate fall of the edge driver on the drawn core
    * - APERTURE_DELAY
      - s
-     - fall (50 %) of the STROBE source of Sampling instant and transfer to
-       the effective sampling instant
+     - STROBE source fall (50 %) to the effective sampling instant, with
+       the source of Sampling instant and transfer
      - the same weighing as tau1
    * - PEDESTAL
      - V

@@ -1089,17 +1089,16 @@ Comparator delay on the extraction
    covers the limit.
 
 Test-mode trip point with the extracted comparator
-   The ``testmode`` bench's trip_offset_mv is the hold node minus VREF
-   0.1 ns after the CMP_CLK rise, at the decision change, with VREF driven
-   through 1 kohm (jelly-strobe datasheet, Characteristics). By then the comparator's
+   The ``testmode`` bench's trip_offset_mv is the hold node minus VREF 0.1 ns
+   after the CMP_CLK rise, at the decision change, with VREF driven through
+   1 kohm (jelly-strobe datasheet, Characteristics). By then the comparator's
    kickback has moved both: it reaches the floating hold node through the
-   follower's gate capacitance and VREF through the replica follower. So
-   the figure is not the held sample's trip against VREF, and the shift
-   depends on VREF's source impedance, which the bench does not vary. The
-   figure grew with the drawn comparator, while the comparator alone trips
-   within 0.06 mV of zero (``comparator_offset`` bench). Test-mode
-   calibration removes the shift, and the offset rows, which judge the
-   spread over mismatch, are met.
+   follower's gate capacitance and VREF through the replica follower. So the
+   figure is not the held sample's trip against VREF, and the shift depends on
+   VREF's source impedance, which the bench does not vary. The figure grew
+   with the drawn comparator, while the comparator alone trips within 0.06 mV
+   of zero (``comparator_offset`` bench). Test-mode calibration removes the
+   shift, and the offset rows, which judge the spread over mismatch, are met.
 
 Held-sample scatter from the charge tolerance
    With the drawn routes, the ``reconstruct`` deck stopped at ss_cold,
